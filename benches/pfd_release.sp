@@ -1,0 +1,57 @@
+LISTRA PFD: release of the start state across one reference period
+
+.param period = 4n
+.param steps = 16
+.param release_step = 0
+.param line_delay_ps = 3940
+.param line_delay = {line_delay_ps*1p}
+.param release_at = {4n + release_step*period/steps}
+* the line's locked vctrl at tt, set for other corners with --at vctrl_bias=V
+.param vctrl_bias = 0.874
+
+* supply and bias
+Vdda vdda 0 {vdda}
+Vctrl vctrl_source 0 {vctrl_bias}
+Rctrl vctrl_source vctrl 1k
+Cctrl vctrl 0 1p
+* replica leg for vbp, sized as a starving pair
+XREPN vbp vctrl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREPP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ref and fb at 250 MHz through 50 ohm, 60 ps edges
+Vref ref_source 0 pulse(0 {vdda} 1n 60p 60p {period/2-60p} {period})
+Rref ref_source ref 50
+Vfb fb_source 0 pulse(0 {vdda} {1n+line_delay} 60p 60p {period/2-60p} {period})
+Rfb fb_source fb 50
+
+* hold falls at release_at
+Vhold hold_source 0 pwl(0 {vdda} {release_at} {vdda} {release_at+50p} 0)
+Rhold hold_source hold 50
+
+Xpfd ref fb hold vctrl vbp up upb dn dnb vdda 0 listra_pfd
+
+* steering switch gates as load
+Vswitch switch 0 {vdda/2}
+XLUP switch up switch 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLUPB switch upb switch 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDN switch dn switch 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDNB switch dnb switch 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.save v(ref) v(fb) v(hold) v(up) v(dn)
+
+.control
+set num_threads=1
+
+* line delays at start-up (0.8 T), slightly fast, locked and slightly slow
+foreach delay 3200 3940 4000 4060
+  alterparam line_delay_ps = $delay
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam release_step = $k
+    reset
+    tran 5p 28n 0 20p
+    wrdata pfd_release_{$delay}_{$k}.txt v(ref) v(fb) v(hold) v(up) v(dn)
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+who worked only from the requirements and the plan, by hand calculation from the
+kit's models and the standard-cell Liberty tables. Nothing in the review was
+simulated; the figures in the failing cases are their estimates. A second
+reading of the plan added cases S1 to S4. Every finding below was taken into
+the plan before the circuits were written, and no limit was eased.
+
+Where the last column names a row, the row is in ``signoff/listra.limits.toml``
+or ``signoff/listra.toml``. Where the covering part is not built yet, the row or
+part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - Latches hung directly on the line add 5 to 7.5 fF to a phase node of
+       about 58 fF once their tail turns on, so the line slows by 9 to 13% while
+       a conversion holds the taps high. With a loop gain of 0.3 a period, ph16
+       is still 180 to 400 ps late when a 4.1 ns stop samples.
+     - A phase buffer for every phase and polarity sits between the line and
+       the banks, so the line's load never changes.
+     - ``lock`` fires all eight banks after lock and prints
+       ``fired_phase_error_ps``; ``convert`` prints the phase error during each
+       conversion.
+   * - R2
+     - high
+     - The dummy element gave ph16 only the next element's load while the
+       other phases carried eight latch inputs. E15 runs about 150 ps fast, the
+       last slot's DNL is about -140 ps and the trim runs into an end code.
+     - ph16 has its own buffers with eight dummy latch inputs, every buffer
+       carries a copy of the PFD tap, and the trim search refuses an end code.
+     - ``slot_dnl`` and ``phase_error`` at every corner; make trim (pending).
+   * - R3
+     - high
+     - A start at 3.8 ns (F = 15) with reference edges at 0, 4 and 8 ns: the
+       falling capture at 6 ns reads 2 while C is 1, so every edge with F of
+       12 to 15 is one period off.
+     - C is the falling capture less one for F of 12 to 15.
+     - The Icarus logic testbench runs every fine code for start and stop with
+       edges 50 ps either side of a reference edge and at mid period.
+   * - R4
+     - high
+     - A plain inverter pair takes 58 to 62 ps at tt and about 95 ps at
+       ss_cold, and starving only adds delay, so one pair cannot make a
+       62.5 ps step that tracks. Steps of 110 to 125 ps give 36 to 51 ps of
+       quantisation.
+     - Bank k's clock passes k slow and 3 - k fast starved pairs, so the step
+       is the difference of two delays and tracks the slot.
+     - ``stagger`` bench prints the steps; the ``precision`` row (model,
+       pending).
+   * - R5
+     - high
+     - The logic armed the stop after seeing the start. Almost a period to the
+       next clock edge plus clock-to-output misses a 4.1 ns stop that started
+       50 ps after a reference edge, and d_cosim, which has no clock-to-output,
+       would hide it.
+     - The stop catch is enabled by the start catch, with no clock between.
+     - ``convert``: its 4.1 ns pair starts 50 ps after a reference edge;
+       ``edge`` bench.
+   * - R6
+     - high
+     - A reset delay of plain gates is 1.5 to 1.6 times slower at ss_cold, the
+       up/dn overlap grows to 220 to 320 ps, and with 8% ratio drift the phase
+       error reaches 20 to 26 ps.
+     - The reset delay is starved from the replica bias (about 125 ps at every
+       corner), the pump's sources are cascoded and the ratio drift is held
+       within 5%.
+     - ``lock`` prints ``overlap_ps``; ``phase_error`` at every corner.
+   * - R7
+     - high
+     - With latches on the line, a 150 ps shortest element at ss_cold needs
+       about 95 fF a node, 4.0 to 4.5 mW in all, and the logic's power is
+       invisible in d_cosim.
+     - Phase buffers take the latch load off the line, the shortest line is
+       budgeted at 0.8 T, and the logic's power comes from its synthesised
+       netlist on the kit's cell netlists.
+     - ``power`` at typical (``convert``), with the split printed.
+   * - R8
+     - medium
+     - At ss_cold with the capacitor high, dn slews vctrl by 28 mV a period and
+       the loop gain near lock is 0.11 to 0.13, so lock takes 330 to 370 ns with
+       start-up against 400 ns.
+     - The pump current is a copy of the replica current, so the loop gain
+       stays at 0.25 to 0.8 a period and the pump is strongest at the start.
+     - ``lock_time`` at every corner.
+   * - R9
+     - medium
+     - The four banks sample within 187.5 ps and read the same slots, so INL
+       does not average. A 30 ps-peak INL adds about 13 ps to the precision,
+       not 7 ps.
+     - The precision budget carries 8 ps rms INL for each edge (31 ps in all).
+     - The model bench prints the INL share of the precision (pending).
+   * - R10
+     - medium
+     - Above 0.22 to 0.35 V of overdrive the nfet is slower hot. At ss, 1.71 V
+       and 100 C the lock vctrl rises to about 1.4 V, the up source keeps
+       0.3 V and the phase error grows by about 20 ps. Three corners never ran
+       that point.
+     - Five corners: ss and ff, each at -40 and 100 C.
+     - Every corner row runs at all five.
+   * - R11
+     - medium
+     - Releasing the PFD's start state at an arbitrary instant can put a ph16
+       edge in the recovery window in 0.5 to 1% of releases. up then runs
+       every period, vctrl stays at vdda and the loop never locks.
+     - The release is taken on a ph0 rising edge, at least 0.8 ns from ph16.
+     - ``pfd_release`` sweeps the release over one period and counts wrong
+       pairings.
+   * - R12
+     - medium
+     - Stagger chains on vccd with vbp from vdda: with vdda at 1.89 V and vccd
+       at 1.71 V the step grows to 77 to 92 ps and quantisation alone is 35 to
+       41 ps.
+     - The whole timing path, catches, stagger chains and latches included, is
+       on vdda. Only the logic is on vccd.
+     - Supply assignment of the top level; the corners move both supplies
+       together.
+   * - R13
+     - medium
+     - Faults rerun their rows at every corner and the whole-macro run may take
+       14 to 28 minutes, so CI overruns.
+     - Faults are aimed at short benches, and convert is budgeted at 15 CPU
+       minutes a corner.
+     - CPU time of each bench at typical in ``doc/cpu_time.rst``.
+   * - S1
+     - high
+     - Clock-tree delay in the routed logic can exceed the 1 ns skew that the
+       dual-edge capture tolerates. With clk_ref 1.3 ns late and a start 1.1 ns
+       after ph0 edge n (F = 4), the rising capture reads n - 1 and the code is
+       64 steps off with done asserted. No row bounds clock arrival against the
+       tap.
+     - The flow script must check clock arrival less tap arrival at both
+       capture flip-flops at the slow and fast corners, add the analog skew,
+       and fail above 1 ns less a margin.
+     - Flow (pending).
+   * - S2
+     - high
+     - 64 intervals spaced by T/64 (62.5 ps) land on the output grid, so an
+       ideal converter reads 0 ps rms after the mean is removed instead of
+       25.5 ps, and an 80 ps stagger step still reads 0 ps while its true
+       figure is 37.6 ps.
+     - The 64 pairs are a two-dimensional low-discrepancy set over start phase
+       and length, and a test holds an ideal converter near 25.5 ps.
+     - Model bench (pending); the rule is written into its pending row.
+   * - S3
+     - high
+     - done rose before the catches were re-armed. A user who sends the next
+       start a period after done loses it, and reads the old code as new.
+     - done and overflow rise only after both catches are re-armed and
+       settled, and a ready output marks the first start after reset.
+     - The Icarus logic testbench sends a start right after done and right
+       after ready.
+   * - S4
+     - medium
+     - The only data output is the interval, so a production tester cannot
+       build the slot histogram that the one-pass trim needs.
+     - A raw input selects a mode in which code carries the start and stop
+       fine codes of bank 0.
+     - The Icarus logic testbench checks raw mode; recovering a last-slot error
+       through the ports is pending with the trim.
+
+Checked and kept: element mismatch with a 5 ps sigma gives a slot INL above
+40 ps in about 7e-4 of samples.

@@ -1,0 +1,1 @@
+"""LISTRA measurement, model and trim code."""

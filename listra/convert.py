@@ -1,0 +1,217 @@
+"""Whole-macro conversion bench: lock from power-up, then convert four pairs."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from listra import wave
+
+STEP_PS = 62.5
+PERIOD_NS = 4.0
+
+# Test pairs: length and start phase after a reference edge
+PAIRS_NS = [(4.1, 0.05), (9.7, 1.3), (15.3, 2.45), (24.9, 3.6)]
+SETTLE_NS = 300.0
+GAP_NS = 32.0
+START_WIDTH_NS = 2.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def schedule(pairs=PAIRS_NS, settle_ns=SETTLE_NS, gap_ns=GAP_NS, period_ns=PERIOD_NS):
+    """Start and stop times (ns) for each pair, each start at its phase after a reference edge."""
+    times = []
+    now = settle_ns
+    for length, phase in pairs:
+        edge = np.ceil(now / period_ns) * period_ns
+        start = edge + phase
+        times.append((start, start + length))
+        now = start + length + gap_ns
+    return times
+
+
+def decode_codes(t, done, bits, level):
+    """Codes read on each rising edge of done, 0.2 ns after it settles.
+
+    bits are the code outputs, least significant first.
+    """
+    edges = wave.crossings(t, done, level, "rise")
+    codes = []
+    for edge in edges:
+        index = np.searchsorted(t, edge + 0.2e-9)
+        if index >= len(t):
+            raise BenchError("done rose at the end of the run; its code cannot be read")
+        value = 0
+        for weight, bit in enumerate(bits):
+            value |= int(bit[index] > level) << weight
+        codes.append(value)
+    return edges, codes
+
+
+def interval_errors(true_s, codes, step_ps=STEP_PS):
+    """Raw error of each pair (ps), the largest raw error and the largest mean-removed error."""
+    true_ps = np.asarray(true_s, dtype=float) * 1e12
+    if len(true_ps) != len(codes) or len(codes) == 0:
+        raise BenchError(f"{len(codes)} codes for {len(true_ps)} pairs")
+    errors = np.asarray(codes, dtype=float) * step_ps - true_ps
+    raw = float(np.max(np.abs(errors)))
+    spread = float(np.max(np.abs(errors - errors.mean())))
+    return errors, raw, spread
+
+
+def conversion_power(t, current, vdd, quiet, busy, conversions, rate_hz=1e6):
+    """Power (W) locked and converting at rate_hz.
+
+    quiet is a (start, stop) window with the loop locked and no conversion,
+    busy the window that holds all the conversions. current is drawn from the
+    supply (positive).
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+
+    def charge(window):
+        mask = (t >= window[0]) & (t <= window[1])
+        if mask.sum() < 2:
+            raise BenchError(f"window {window} holds fewer than two samples")
+        return np.trapezoid(current[mask], t[mask]), t[mask][-1] - t[mask][0]
+
+    quiet_charge, quiet_time = charge(quiet)
+    idle_current = quiet_charge / quiet_time
+    busy_charge, busy_time = charge(busy)
+    extra = (busy_charge - idle_current * busy_time) / conversions
+    return vdd * (idle_current + extra * rate_hz), vdd * idle_current
+
+
+def phase_errors(t, ph0, ph16, window):
+    """Buffered ph16 rising edges less the nearest buffered ph0 rising edge, within window (s)."""
+    zero = wave.crossings(t, ph0, 0.0, "rise")
+    last = wave.crossings(t, ph16, 0.0, "rise")
+    last = last[(last >= window[0]) & (last <= window[1])]
+    if len(zero) == 0 or len(last) == 0:
+        raise BenchError(f"no phase edges between {window[0] * 1e9:.1f} and {window[1] * 1e9:.1f} ns")
+    nearest = zero[np.clip(np.searchsorted(zero, last), 1, len(zero) - 1)]
+    before = zero[np.clip(np.searchsorted(zero, last) - 1, 0, len(zero) - 1)]
+    nearest = np.where(np.abs(last - before) < np.abs(last - nearest), before, nearest)
+    return last - nearest
+
+
+RAMP_NS = 10.0
+REF_DELAY_NS = 1.0
+EDGE_NS = 0.05
+CODE_BITS = 14
+SIGNALS = {
+    "start": "v(start)", "stop": "v(stop)", "done": "v(done)", "ready": "v(ready)",
+    "vctrl": "v(xtop.vctrl)", "idda": "i(vdda)",
+    "ph0p": "v(xtop.bph0p)", "ph0n": "v(xtop.bph0n)",
+    "ph16p": "v(xtop.xdll.bph16p)", "ph16n": "v(xtop.xdll.bph16n)",
+    **{f"code{k}": f"v(code{k})" for k in range(CODE_BITS)},
+}
+
+
+def pwl_for(edges_ns, width_ns=START_WIDTH_NS, high="{vdda}"):
+    """PWL points for rising edges at edges_ns, each held high for width_ns."""
+    points = ["0 0"]
+    for edge in edges_ns:
+        points.append(f"{edge - EDGE_NS / 2:.4f}n 0")
+        points.append(f"{edge + EDGE_NS / 2:.4f}n {high}")
+        points.append(f"{edge + width_ns - EDGE_NS / 2:.4f}n {high}")
+        points.append(f"{edge + width_ns + EDGE_NS / 2:.4f}n 0")
+    return " ".join(points)
+
+
+def fill_deck(template, values):
+    text = template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
+    if leftover:
+        raise BenchError(f"unfilled fields in the convert deck: {leftover}")
+    return text
+
+
+def run_ngspice(deck, workdir):
+    log = workdir / (deck.stem + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): {errors[:5]}")
+    return text
+
+
+def main():
+    root = Path.cwd()
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDDA"])
+    level = vdd / 2
+    times = schedule()
+    stop_ns = times[-1][1] + GAP_NS
+
+    logic = (root / "circuits" / "listra_logic.spice").read_text().replace("$ROOT", str(root))
+    (workdir / "listra_logic.spice").write_text(logic)
+    deck = fill_deck((root / "benches" / "convert.sp").read_text(), {
+        "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT": root, "LOGIC": workdir / "listra_logic.spice",
+        "RAMP_NS": RAMP_NS, "REF_DELAY_NS": REF_DELAY_NS,
+        "START_PWL": pwl_for([start for start, _ in times]),
+        "STOP_PWL": pwl_for([stop for _, stop in times]),
+        "STOP_NS": f"{stop_ns:.1f}", "SAVE": " ".join(SIGNALS.values()), "OUTPUT": "convert.txt"})
+    (workdir / "convert.sp").write_text(deck)
+    run_ngspice(workdir / "convert.sp", workdir)
+    t, run = wave.read_wrdata(workdir / "convert.txt", list(SIGNALS))
+
+    start_edges = wave.crossings(t, run["start"], level, "rise")
+    stop_edges = wave.crossings(t, run["stop"], level, "rise")
+    if len(start_edges) != len(times) or len(stop_edges) != len(times):
+        raise BenchError(f"{len(start_edges)} starts and {len(stop_edges)} stops for {len(times)} pairs")
+    ready = run["ready"][np.searchsorted(t, start_edges[0]) - 1]
+    if ready < level:
+        raise BenchError("ready was low at the first start")
+    done_edges, codes = decode_codes(t, run["done"], [run[f"code{k}"] for k in range(CODE_BITS)], level)
+    if len(codes) != len(times):
+        raise BenchError(f"done rose {len(codes)} times for {len(times)} pairs")
+    for stop, done, next_start in zip(stop_edges, done_edges, list(start_edges[1:]) + [t[-1]]):
+        if not stop < done < next_start:
+            raise BenchError(f"done at {done * 1e9:.2f} ns is not between its stop and the next start")
+    true_s = stop_edges - start_edges
+    errors, raw, spread = interval_errors(true_s, codes)
+
+    ph0 = run["ph0p"] - run["ph0n"]
+    ph16 = run["ph16p"] - run["ph16n"]
+    locked = phase_errors(t, ph0, ph16, (start_edges[0] - 40e-9, start_edges[0] - 1e-9))
+    print(f"Locked before the first start: vctrl {np.interp(start_edges[0], t, run['vctrl']):.4f} V, "
+          f"phase error {np.mean(locked) * 1e12:.1f} ps")
+    worst_phase = 0.0
+    for index, (length, code, error, start, done) in enumerate(
+            zip(true_s, codes, errors, start_edges, done_edges), start=1):
+        during = phase_errors(t, ph0, ph16, (start, done))
+        worst = float(during[np.argmax(np.abs(during))])
+        worst_phase = worst if abs(worst) > abs(worst_phase) else worst_phase
+        print(f"Pair {index}: {length * 1e9:.4f} ns reads code {code} ({code * STEP_PS / 1000:.4f} ns), "
+              f"error {error:.1f} ps, phase error up to {worst * 1e12:.1f} ps")
+        print(f"pair{index}_code = {code}")
+    print(f"raw_error_ps = {raw:.2f}")
+    print(f"interval_error_ps = {spread:.2f}")
+    print(f"locked_phase_error_ps = {np.mean(locked) * 1e12:.2f}")
+    print(f"conversion_phase_error_ps = {worst_phase * 1e12:.2f}")
+
+    quiet = (start_edges[0] - 30e-9, start_edges[0] - 2e-9)
+    busy = (start_edges[0] - 2e-9, t[-1])
+    power, idle = conversion_power(t, -run["idda"], vdd, quiet, busy, len(times))
+    print(f"power_analog_mw = {power * 1e3:.4f}")
+    print(f"power_locked_idle_mw = {idle * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, wave.WaveError, KeyError, OSError) as err:
+        print(f"convert failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from listra import convert
+
+
+def test_schedule_keeps_phases_and_order():
+    times = convert.schedule()
+    assert len(times) == 4
+    for (start, stop), (length, phase) in zip(times, convert.PAIRS_NS):
+        assert stop - start == pytest.approx(length)
+        assert start % convert.PERIOD_NS == pytest.approx(phase)
+    starts = [start for start, _ in times]
+    assert starts == sorted(starts)
+    assert times[1][0] - times[0][1] >= convert.GAP_NS
+
+
+def waveforms(code, done_at=10e-9, level=0.9):
+    t = np.arange(0, 20e-9, 10e-12)
+    done = np.where(t > done_at, 1.8, 0.0)
+    bits = [np.where(t > done_at - 1e-9, 1.8 * ((code >> k) & 1), 0.0) for k in range(14)]
+    return t, done, bits
+
+
+def test_decode_reads_lsb_first():
+    t, done, bits = waveforms(0b00000001000010)
+    edges, codes = convert.decode_codes(t, done, bits, 0.9)
+    assert codes == [66]
+    assert edges[0] == pytest.approx(10e-9, abs=20e-12)
+    _, reversed_codes = convert.decode_codes(t, done, bits[::-1], 0.9)
+    assert reversed_codes != [66]
+
+
+def test_decode_without_done_reads_nothing():
+    t, done, bits = waveforms(66, done_at=30e-9)
+    _, codes = convert.decode_codes(t, done, bits, 0.9)
+    assert codes == []
+
+
+def test_errors_sign_and_worst_in_both_orders():
+    errors, raw, spread = convert.interval_errors([4.1e-9, 9.7e-9], [66, 155])
+    assert errors == pytest.approx([25.0, -12.5])
+    assert raw == pytest.approx(25.0)
+    assert spread == pytest.approx(18.75)
+    _, raw_swapped, spread_swapped = convert.interval_errors([9.7e-9, 4.1e-9], [155, 66])
+    assert (raw_swapped, spread_swapped) == pytest.approx((25.0, 18.75))
+    _, raw_late, _ = convert.interval_errors([4.1e-9], [60])
+    assert raw_late == pytest.approx(350.0)
+
+
+def test_errors_need_one_code_a_pair():
+    with pytest.raises(convert.BenchError):
+        convert.interval_errors([4.1e-9, 9.7e-9], [66])
+    with pytest.raises(convert.BenchError):
+        convert.interval_errors([], [])
+
+
+def test_power_from_idle_and_conversion_charge():
+    t = np.arange(0, 400e-9, 10e-12)
+    current = np.full_like(t, 1e-3)
+    # two conversions of 10 pC each
+    for start in (200e-9, 300e-9):
+        current[(t >= start) & (t < start + 10e-9)] += 1e-3
+    power, idle = convert.conversion_power(t, current, 1.8, (50e-9, 150e-9), (190e-9, 390e-9), 2)
+    assert idle == pytest.approx(1.8e-3, rel=1e-3)
+    assert power == pytest.approx(1.8 * (1e-3 + 10e-12 * 1e6), rel=1e-2)
+
+
+def test_power_rejects_an_empty_window():
+    t = np.arange(0, 10e-9, 1e-9)
+    with pytest.raises(convert.BenchError):
+        convert.conversion_power(t, np.ones_like(t), 1.8, (20e-9, 30e-9), (0, 9e-9), 1)
+
+
+def square(t, edges_ns, width_ns=2.0):
+    v = np.full_like(t, -1.0)
+    for edge in edges_ns:
+        v[(t >= edge * 1e-9) & (t < (edge + width_ns) * 1e-9)] = 1.0
+    return v
+
+
+def test_phase_error_sign_late_and_early():
+    t = np.arange(0, 40e-9, 1e-12)
+    ph0 = square(t, [0.5 + 4 * k for k in range(10)])
+    late = square(t, [4.52 + 4 * k for k in range(8)])
+    early = square(t, [4.48 + 4 * k for k in range(8)])
+    assert convert.phase_errors(t, ph0, late, (1e-9, 30e-9)) == pytest.approx([20e-12] * 7, abs=2e-12)
+    assert convert.phase_errors(t, ph0, early, (1e-9, 30e-9)) == pytest.approx([-20e-12] * 7, abs=2e-12)
+
+
+def test_phase_error_needs_edges_in_the_window():
+    t = np.arange(0, 10e-9, 1e-12)
+    ph0 = square(t, [0.5, 4.5])
+    with pytest.raises(convert.BenchError):
+        convert.phase_errors(t, ph0, ph0, (6e-9, 8e-9))
+
+
+def test_deck_fields_must_all_be_filled():
+    assert convert.fill_deck("a @X@ b {vdda}", {"X": 1}) == "a 1 b {vdda}"
+    with pytest.raises(convert.BenchError):
+        convert.fill_deck("a @X@ @Y@", {"X": 1})
+
+
+def test_pwl_edges_rise_at_the_given_times():
+    points = convert.pwl_for([10.0], width_ns=2.0, high="1").split()
+    times = [float(value.rstrip("n")) for value in points[0::2]]
+    values = points[1::2]
+    assert times == pytest.approx([0, 9.975, 10.025, 11.975, 12.025])
+    assert values == ["0", "0", "1", "1", "0"]

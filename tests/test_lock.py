@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+from listra import lock
+
+PERIOD = 4e-9
+EDGE = 40e-12
+SUPPLY = 1.8
+FIRST_EDGE = 12e-9
+
+
+class Run:
+    """Piecewise-linear waveforms of a locked line, written as ngspice wrdata files."""
+
+    def __init__(self, periods=40, fire_period=30, settled=7e-12, slot_offsets=None, fired_kick=None,
+                 overlap=125e-12):
+        self.periods = periods
+        self.signals = {name: [(0.0, 0.0)] for name in lock.LOOP_NAMES + lock.PHASE_NAMES}
+        self.signals["vdda"] = [(0.0, 0.0), (10e-9, SUPPLY)]
+        self.signals["vctrl"] = [(0.0, 0.9)]
+        self.signals["hold"] = [(0.0, 0.0)]
+        offsets = np.zeros(16) if slot_offsets is None else np.asarray(slot_offsets, dtype=float)
+        kicks = fired_kick or {}
+        self.fire = FIRST_EDGE + fire_period * PERIOD + 1e-9
+        self.signals["fire"] = [(0.0, 0.0), (self.fire, 0.0), (self.fire + EDGE, SUPPLY)]
+        for n in range(periods):
+            start = FIRST_EDGE + n * PERIOD
+            error = settled if n >= 6 else -1e-9 * 0.5 ** n
+            error += kicks.get(n - fire_period - 1, 0.0)
+            widths = PERIOD / 16 + offsets[:15]
+            arrivals = start + np.concatenate([[0.0], np.cumsum(widths)])
+            for i in range(16):
+                self.pulse(f"bph{i}", arrivals[i])
+            self.pulse("bph16", start + PERIOD + error)
+            self.rise("ph16", start + PERIOD + error + 20e-12)
+            self.rise("up", start + 100e-12)
+            self.rise("dn", start + 100e-12)
+            self.fall("up", start + 100e-12 + overlap)
+            self.fall("dn", start + 100e-12 + overlap)
+            self.fall("ph16", start + PERIOD + error + PERIOD / 2)
+
+    def ramp(self, name, time, low, high):
+        points = self.signals[name]
+        points.append((time - EDGE / 2, low))
+        points.append((time + EDGE / 2, high))
+
+    def rise(self, name, time):
+        self.ramp(name, time, 0.0, SUPPLY)
+
+    def fall(self, name, time):
+        self.ramp(name, time, SUPPLY, 0.0)
+
+    def pulse(self, phase, time):
+        self.rise(phase + "p", time)
+        self.fall(phase + "n", time)
+        self.fall(phase + "p", time + PERIOD / 2)
+        self.rise(phase + "n", time + PERIOD / 2)
+
+    def write(self, folder):
+        end = FIRST_EDGE + (self.periods + 1) * PERIOD
+        for name in ("bph16p", "bph16n", "ph16", "up", "dn"):
+            self.signals[name][0] = (0.0, SUPPLY if name == "bph16n" else 0.0)
+        for i in range(16):
+            self.signals[f"bph{i}n"][0] = (0.0, SUPPLY)
+        grid = sorted({time for points in self.signals.values() for time, _ in points} | {end})
+        grid = np.array(grid)
+
+        def values(name):
+            points = sorted(self.signals[name])
+            times = np.array([p[0] for p in points])
+            levels = np.array([p[1] for p in points])
+            return np.interp(grid, times, levels)
+
+        for file, names in (("lock_loop.txt", lock.LOOP_NAMES), ("lock_phases.txt", lock.PHASE_NAMES)):
+            columns = []
+            for name in names:
+                columns += [grid, values(name)]
+            np.savetxt(folder / file, np.column_stack(columns))
+        return folder
+
+
+def figures(folder, *flags):
+    t, loop, phases = lock.read_run(str(folder))
+    if "--mismatch" in flags:
+        return lock.measure_mismatch(t, loop, phases)
+    return lock.measure_lock(t, loop, phases)
+
+
+def test_known_lock(tmp_path):
+    offsets = np.zeros(16)
+    offsets[3] = 20e-12
+    offsets[9] = -12e-12
+    found = figures(Run(slot_offsets=offsets).write(tmp_path))
+    assert found["phase_error_ps"] == pytest.approx(7.0, abs=0.2)
+    assert found["locked_periods"] == pytest.approx((PERIOD + 7e-12) / PERIOD, abs=1e-4)
+    assert found["slot_dnl_ps"] == pytest.approx(20.0, abs=0.2)
+    assert found["slot_inl_ps"] == pytest.approx(20.0, abs=0.2)
+    assert found["overlap_ps"] == pytest.approx(125.0, abs=0.5)
+    # first ph16 edge: one period less the 1 ns start error, 20 ps after the buffered one
+    assert found["startup_ns"] == pytest.approx((FIRST_EDGE + PERIOD - 1e-9 + 20e-12 - 9e-9) * 1e9, abs=0.01)
+    assert found["fired_phase_error_ps"] == pytest.approx(7.0, abs=0.2)
+
+
+def test_lock_time_counts_to_the_settled_edge(tmp_path):
+    found = figures(Run().write(tmp_path))
+    # period 6 is the first within 10 ps; its comparison ends on ph0 edge 7
+    assert found["lock_ns"] == pytest.approx((FIRST_EDGE + 7 * PERIOD - 9e-9) * 1e9, abs=0.01)
+
+
+def test_slow_line_gives_positive_error_and_fast_negative(tmp_path):
+    (tmp_path / "slow").mkdir()
+    (tmp_path / "fast").mkdir()
+    slow = figures(Run(settled=15e-12).write(tmp_path / "slow"))
+    fast = figures(Run(settled=-15e-12).write(tmp_path / "fast"))
+    assert slow["phase_error_ps"] == pytest.approx(15.0, abs=0.2)
+    assert fast["phase_error_ps"] == pytest.approx(-15.0, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, -22e-12), (-22e-12, 30e-12)])
+def test_worst_slot_in_either_order(tmp_path, first, second):
+    offsets = np.zeros(16)
+    offsets[2] = first
+    offsets[10] = second
+    found = figures(Run(slot_offsets=offsets).write(tmp_path))
+    assert found["slot_dnl_ps"] == pytest.approx(30.0, abs=0.3)
+    # slot 15 absorbs the sum, so INL holds first from slot 2 to 9 and first + second after
+    assert found["slot_inl_ps"] == pytest.approx(max(abs(first), abs(first + second)) * 1e12, abs=0.3)
+
+
+@pytest.mark.parametrize("kicks, worst", [({1: -40e-12, 4: 18e-12}, -33.0), ({1: 18e-12, 4: -40e-12}, -33.0),
+                                          ({2: 25e-12, 5: -10e-12}, 32.0)])
+def test_fired_error_keeps_the_largest_with_its_sign(tmp_path, kicks, worst):
+    found = figures(Run(fired_kick=kicks).write(tmp_path))
+    assert found["fired_phase_error_ps"] == pytest.approx(worst, abs=0.3)
+
+
+def test_mismatch_reports_inl_only(tmp_path):
+    offsets = np.zeros(16)
+    offsets[0] = 16e-12
+    found = figures(Run(slot_offsets=offsets).write(tmp_path), "--mismatch")
+    assert list(found) == ["slot_inl_ps"]
+    assert found["slot_inl_ps"] == pytest.approx(16.0, abs=0.3)
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert lock.main([str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_garbled_run_fails(tmp_path, capsys):
+    Run().write(tmp_path)
+    (tmp_path / "lock_loop.txt").write_text(open("tests/cases/lock_loop_garbled.txt").read())
+    assert lock.main([str(tmp_path)]) == 1
+    assert lock.main(["--mismatch", str(tmp_path)]) == 1
+
+
+def test_no_fire_fails(tmp_path):
+    run = Run()
+    run.signals["fire"] = [(0.0, 0.0)]
+    run.write(tmp_path)
+    assert lock.main([str(tmp_path)]) == 1
+
+
+def test_prints_figures(tmp_path, capsys):
+    Run().write(tmp_path)
+    assert lock.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    for name in ("startup_ns", "lock_ns", "locked_periods", "phase_error_ps", "slot_dnl_ps", "slot_inl_ps",
+                 "overlap_ps", "fired_phase_error_ps"):
+        assert f"{name} = " in out

@@ -1,0 +1,56 @@
+# LISTRA logic
+
+The logic turns the two edge catches and their latch banks into a code. It runs on vccd from clk_ref, the 250 MHz copy of the reference, and is written in SystemVerilog for sky130_fd_sc_hd (rtl/listra_logic.sv and the modules below it).
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_ref | input | 1 | reference copy, 4 ns period |
+| rst_n | input | 1 | asynchronous reset, active low |
+| raw | input | 1 | selects the raw fine-code mode |
+| start_tap, stop_tap | input | 1 | bank 0 tap of the start and stop chains |
+| start_q, stop_q | input | 64 | latch outputs, bank k latch i on bit 16k + i |
+| arm | output | 1 | arms both edge catches, clears them when low |
+| code | output | 14 | interval in 62.5 ps steps |
+| done | output | 1 | code valid, until the next start is seen |
+| overflow | output | 1 | the interval did not fit in the code |
+| ready | output | 1 | both catches armed and empty, so the next start is timed |
+
+## Conversion
+
+An 8-bit counter counts rising edges of clk_ref. Each bank 0 tap is sampled by one flip-flop on each edge of clk_ref, and a register beside each flip-flop follows the counter until its flip-flop first sees the tap high. The rising capture then holds n, the last rising edge before the tap, and the falling capture holds n or n + 1.
+
+Two periods after the stop tap is seen, each bank's circular thermometer code is decoded into its fine code F. A majority vote of every bit with its two neighbours removes an isolated wrong bit first, and F is the lowest 1-to-0 transition that remains. Banks 1 to 3 are unwrapped against bank 0 by the 4-bit signed difference. The coarse count C of an edge is the rising capture for F_0 of 4 to 11, the falling capture for F_0 of 0 to 3 and the falling capture less one for F_0 of 12 to 15, With clk_ref and ph0 aligned, the clock edge that takes the capture used lies at least a quarter period (1 ns) from the tap, so a skew of up to nearly 1 ns between them still gives the right period. The code is
+
+    code = 64 (C_stop - C_start) + sum over k of (F_stop,k - F_start,k)
+
+For example, a start 40 ps after a reference edge reads F = 0 in all four banks, and a stop 9.7 ns later reads 6, 7, 7 and 7, so the code is 128 + 27 = 155 (9.69 ns).
+
+The 8-bit difference of the counts wraps at 256 periods. A 9-bit timer counts periods from the start, and since it is within a few periods of the true difference it supplies the ninth bit. A code below 0 or above 16383 raises overflow instead of done, and so does a start with no stop for 260 periods. An overflow leaves code at 16383.
+
+## Control
+
+After reset, and after every conversion, arm is low until both taps have been seen low. arm then rises, and one period later ready is asserted together with done or overflow for the conversion just made. The flags therefore never rise while a catch still holds an old edge, and a start sent right after done or ready is timed. When the start is seen, ready, done and overflow fall. done and code hold until then.
+
+With raw high, code carries F_0 of the start in bits 3:0 and F_0 of the stop in bits 7:4, with zeros above. done behaves as in normal mode. This is the mode for the production code-density histogram.
+
+## Verification
+
+`python3 -m listra.logic` builds and runs three Icarus testbenches in tests/logic/ and prints failures and unknown_outputs.
+
+- tb_listra_logic runs the logic around listra_frontend_model, a behavioural stand-in for the DLL, catches, stagger chains and banks. Its per-slot delays, stagger delays, latch offsets, duty cycle and skew are variables. Every start and stop position of 16 slot centres, 50 ps either side of a ph0 edge and 50 ps either side of mid period is timed at skews of 0, ±450 and ±900 ps, and again with uneven slots (238 and 262 ps), uneven stagger and duty cycles of 45% and 55%. It also times 4.1 ns pairs 50 ps on either side of a ph0 edge, 1 us, 255 and 256 periods, a start with no stop, starts right after ready, done and overflow, and raw mode. It checks every code against the slot counts of the stand-in, and checks that no flag rises while a catch holds an edge and that code never changes while done is high.
+- tb_thermo_decode checks the decoder on runs of six to ten ones at every position, with and without one wrong bit.
+- tb_reset starts with every flip-flop and latch input unknown, applies the reset, makes a conversion, an overflow and a reset during a conversion, and counts the outputs that were ever x or z from the reset on.
+
+All three gave failures = 0 and unknown_outputs = 0 (2846 conversions and 1360 decoder patterns, RTL in Icarus 13). The Yosys netlist passes tb_listra_logic with no failure and tb_reset with no unknown output in Icarus with the kit's functional cell models at zero delay. With the models' 1 ns unit delay the reset test counts all 18 outputs as unknown, because they stay x for that 1 ns after the reset is applied.
+
+## Cosimulation
+
+circuits/listra_logic.spice wraps the compiled logic in a d_cosim instance (simulation="ivlng") between adc_bridge inputs and dac_bridge outputs, every bridge and the d_cosim instance with a 10 ps delay. The bridge threshold is vdd/2 and the output level vdd, from the parameter vdd that every deck sets to the vccd level. Each input carries 3 fF of estimated pin and wire load, and each output is driven by an inverter with the output pair of sky130_fd_sc_hd__buf_2 on vccd.
+
+The d_cosim model finds the compiled logic at $ROOT/build/logic/listra_logic_cosim.vvp, which signoff resolves in every deck. It must be built before any deck that includes the subcircuit, with `python3 -m listra.logic cosim`, by the same Icarus as the libvvp that ngspice loads (Icarus 13 in /usr/local). benches/cosim.sp drives one conversion from PWL sources through 50 ohm and prints code_read and cosim_ok.
+
+## Synthesis
+
+`yosys -c synth/listra_logic.tcl` maps the logic to sky130_fd_sc_hd at the tt Liberty corner and writes build/logic/listra_logic_synth.v and its statistics. It gives 1430 cells, 141 of them flip-flops, and 11046 um2 of cell area.

@@ -1,0 +1,33 @@
+# Logic power
+
+The logic's share of the macro's power comes from its synthesised gate netlist and the kit's cell netlists, since d_cosim shows no power. The bench is `python3 -m listra.logic_power`, a command bench that signoff runs at each corner with the corner's model header. It re-runs synth/listra_logic.tcl in its own folder on a copy of rtl/, so it shares nothing with other runs.
+
+## Method
+
+We first tried the whole gate netlist as one ngspice transient, with only the supply current saved. It cannot work with this model set. Every kit transistor is a subcircuit whose model bins depend on the instance's width, so ngspice builds a private copy of all bins for each instance: about 0.8 MB and 50 ms of set-up per transistor. A test of 100 dfrtp_1 flip-flops with their inverters (3,000 transistors) took 160 s and 2.4 GB before the first time step, and the 20,000 transistors of the logic would need about 16 GB.
+
+The bench therefore splits the work the way a Liberty power view does.
+
+1. Icarus runs the synthesised netlist on the kit's functional Verilog models (zero delay). The stimulus is a reset, eight idle periods with the loop locked and armed, and one conversion: a start 0.1 ns after a clk_ref edge and a stop 9.7 ns later, with the latch outputs changing 0.4 ns after each bank's instant, each bank's catch 62.5 ps after the previous one, and the taps clearing 0.6 ns after arm falls. The latches held a code four slots away before, which toggles eight of sixteen latches in a bank, the mean over all positions. The run must read code 155 with done and ready high, or the bench fails.
+2. ngspice simulates, at the corner, one instance of each cell type on its own supply, driving the mean load of that type in this netlist. A gate gets one input toggled with the others set so that the output follows it, which gives the energy of an output transition and the leakage. A flip-flop is simulated twice, with D held and with D toggling every period, which gives the energy of a clock period and of a Q transition.
+3. The toggle counts of every instance's output in the idle window (8 periods) and the conversion window (16 periods) weight those energies. The conversion's energy is its window's energy less the idle power over the same time, and the power is vccd times the idle current plus the conversion energy at one million conversions a second.
+
+The synthesised netlist has no clock tree, so one clkbuf_16 on vccd drives clk_ref into the 141 clock pins and its wire. Loads are estimates until the routed layout gives its own: a net carries 1 fF plus 1 fF per extra pin of wire, and 2 fF for each sink pin. Outputs carry 5 fF. Zero-delay activity misses glitches in the decoders and adders, which switch once per conversion, so the conversion energy reads low. It is small next to the idle power.
+
+## Results
+
+Synthesised netlist (no layout), tt, `signoff sim build/dev/power.toml logic_power --corner tt`, 21 CPU seconds in all.
+
+| Figure | Value |
+|---|---|
+| logic_cells | 1430 |
+| logic_code | 155 |
+| logic_idle_mw | 1.154 |
+| logic_conversion_pj | 11.3 |
+| logic_power_mw | 1.166 |
+
+Only tt has been run.
+
+## Design failure met
+
+The plan budgets the logic at 0.3 mW, and the netlist draws 1.17 mW. Almost all of it is the clock. Every one of the 141 flip-flops takes about 17 fJ a period, 0.59 mW at 250 MHz, and the clock buffer charges about 0.47 pF of pins and wire each period, 0.38 mW. The fix is to clock only what must move each period. About 72 flip-flops (the fine codes, the two totals, coarse and code) load once per conversion and could sit behind a kit clock gate (dlclkp) enabled by the state machine, which would save roughly half of the idle power. Until then the macro's power row must carry about 0.9 mW more than planned.
