@@ -18,9 +18,9 @@ Rraw raw_src raw 50
 
 * Bank 0 taps 40 ps after the reference edge at 42 ns (F = 0) and 9.7 ns later (F = 6),
 * held until the logic has dropped arm
-Vstart_tap start_tap_src 0 pwl(0 0 42.04n 0 42.07n {vdd} 85n {vdd} 85.03n 0)
+Vstart_tap start_tap_src 0 pwl(0 0 42.04n 0 42.07n {vdd} 97n {vdd} 97.03n 0)
 Rstart_tap start_tap_src start_tap 50
-Vstop_tap stop_tap_src 0 pwl(0 0 51.74n 0 51.77n {vdd} 85n {vdd} 85.03n 0)
+Vstop_tap stop_tap_src 0 pwl(0 0 51.74n 0 51.77n {vdd} 97n {vdd} 97.03n 0)
 Rstop_tap stop_tap_src stop_tap 50
 
 * Latches that decide 1 share one source for each edge and those that decide 0 sit on vss.
@@ -75,7 +75,7 @@ Cready ready vss 20f
 
 .control
 set num_threads=1
-tran 5p 115n
+tran 5p 135n
 let half = vdd_level / 2
 let last = length(time) - 1
 let code_read = 0

@@ -5,7 +5,7 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_WORK)/rtl/listra_thermo_decode.sv \
                        $(FLOW_WORK)/rtl/listra_edge_capture.sv \
-                       $(FLOW_WORK)/rtl/listra_fine_sum.sv \
+                       $(FLOW_WORK)/rtl/listra_clock_gate.sv \
                        $(FLOW_WORK)/rtl/listra_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_WORK)/constraint.sdc

@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-RTL = ["listra_thermo_decode.sv", "listra_edge_capture.sv", "listra_fine_sum.sv", "listra_logic.sv"]
+RTL = ["listra_thermo_decode.sv", "listra_edge_capture.sv", "listra_clock_gate.sv", "listra_logic.sv"]
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = ("slow", "fast")
 NUM_CORES = 2

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-RTL = ["rtl/listra_thermo_decode.sv", "rtl/listra_edge_capture.sv", "rtl/listra_fine_sum.sv", "rtl/listra_logic.sv"]
+RTL = ["rtl/listra_thermo_decode.sv", "rtl/listra_edge_capture.sv", "rtl/listra_clock_gate.sv", "rtl/listra_logic.sv"]
 MODEL = ["tests/logic/listra_frontend_model.sv"]
 
 # Testbench, its sources, and the results it must print

@@ -21,7 +21,7 @@ CELL_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
 CELL_LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_VERILOG = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
 SYNTH_SCRIPT = ROOT / "synth" / "listra_logic.tcl"
-RTL = ["listra_thermo_decode.sv", "listra_edge_capture.sv", "listra_fine_sum.sv", "listra_logic.sv"]
+RTL = ["listra_thermo_decode.sv", "listra_edge_capture.sv", "listra_clock_gate.sv", "listra_logic.sv"]
 SYNTH_NETLIST = "build/logic/listra_logic_synth.v"
 
 PERIOD_NS = 4.0
@@ -46,11 +46,11 @@ CLEAR_NS = 0.6
 # Run plan, in reference periods. Windows start 0.5 ns before a rising edge.
 IDLE_FROM = 4
 IDLE_PERIODS = 8
-CONVERSION_PERIODS = 16
+CONVERSION_PERIODS = 24
 START_AFTER_EDGE_NS = 0.1
 INTERVAL_NS = 9.7
 # Rising edge, counted from the start's own edge, on which arm falls
-ARM_FALL_EDGE = 8
+ARM_FALL_EDGE = 12
 
 # The latches held an earlier conversion four slots away, which toggles
 # eight of the sixteen latches of a bank, the mean over all positions.
@@ -61,9 +61,11 @@ PREVIOUS_SHIFT = 4
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_16"
 
 SUPPLY_PINS = {"VPWR": "vccd", "VPB": "vccd", "VGND": "0", "VNB": "0"}
-OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "COUT", "SUM"}
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "COUT", "SUM", "GCLK"}
 CLOCK_PINS = {"CLK": 1, "CLK_N": 0}
 ASYNC_PINS = {"RESET_B", "SET_B"}
+# Integrated clock gate: its clock, enable and gated clock pins
+GATE_PINS = ("CLK", "GATE", "GCLK")
 
 class PowerError(RuntimeError):
     pass
@@ -462,9 +464,11 @@ def cell_line(label, cell, pins, ports, supply):
 def cell_deck(header, cells, ports, vdd):
     """One instance per combinational type and two per flip-flop type, each on its own supply.
 
-    cells maps a type to ("logic", pin, others, load_ff) or ("flop", clock_pin, load_ff).
-    A logic input rises at 1 ns and falls at 3 ns. Flip-flop clocks have a 4 ns period; one
-    instance holds D low and the other toggles D every period, so Q toggles twice in 4.5-12.5 ns.
+    cells maps a type to ("logic", pin, others, load_ff), ("flop", clock_pin, load_ff) or
+    ("gate", clock_pin, load_ff). A logic input rises at 1 ns and falls at 3 ns. Flip-flop clocks
+    have a 4 ns period; one instance holds D low and the other toggles D every period, so Q toggles
+    twice in 4.5-12.5 ns. A clock gate is held off in one instance and on in the other, so its
+    gated clock makes four transitions in the same window.
     """
     pulse = f"PULSE(0 {vdd} {1 - EDGE_NS / 2}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)"
     lines = ["* LISTRA logic cell energies", f".include \"{header}\"", f".include \"{CELL_SPICE}\"", "",
@@ -489,7 +493,11 @@ def cell_deck(header, cells, ports, vdd):
             _, clock_pin, load = setup
             for variant, data in (("hold", "0"), ("toggle", "data")):
                 label = f"{variant}{index}"
-                pins = {clock_pin: "clock", "D": data, "Q": f"q{label}"}
+                if setup[0] == "gate":
+                    clock, enable, gated = GATE_PINS
+                    pins = {clock: "clock", enable: "high" if variant == "toggle" else "0", gated: f"q{label}"}
+                else:
+                    pins = {clock_pin: "clock", "D": data, "Q": f"q{label}"}
                 pins.update({name: "high" for name in ASYNC_PINS if name in ports[cell]})
                 lines += [f"Vs{label} s{label} 0 {vdd}", cell_line(label, cell, pins, ports, f"s{label}"),
                           f"Cl{label} q{label} 0 {load:g}f"]
@@ -514,12 +522,17 @@ def cell_energies(measured, cells, vdd):
         else:
             hold = -measured[f"q_hold{index}"] * vdd
             toggle = -measured[f"q_toggle{index}"] * vdd
-            energies[cell] = {"period": hold / 2, "q_transition": (toggle - hold) / 2}
+            transitions = 4 if setup[0] == "gate" else 2
+            energies[cell] = {"period": hold / 2, "q_transition": (toggle - hold) / transitions}
     return energies
 
 
 def cell_is_flop(cell, ports):
     return any(pin in CLOCK_PINS for pin in ports[cell])
+
+
+def cell_is_clock_gate(cell, ports):
+    return all(pin in ports[cell] for pin in GATE_PINS)
 
 
 # Bench
@@ -575,11 +588,12 @@ def run_ngspice(deck):
     return text
 
 
-def logic_power(energies, counts, loads_by_cell, times, vdd, rate=CONVERSIONS_PER_S):
+def logic_power(energies, counts, loads_by_cell, times, vdd, rate=CONVERSIONS_PER_S, clocked=None):
     """Idle power (W), energy of a conversion (J) and total power at rate (W).
 
-    counts holds, for the idle and conversion windows, the toggles of each instance's output
-    and the clock periods of each flip-flop; loads_by_cell lists each instance's type.
+    counts holds, for the idle and conversion windows, the toggles of each instance's output;
+    loads_by_cell lists each instance's type. clocked gives, for each window, the clock periods
+    that a flip-flop or clock gate behind a clock gate sees; any other one sees every period.
     """
     def window_energy(window):
         length = (times[window][1] - times[window][0]) * 1e-9
@@ -588,7 +602,8 @@ def logic_power(energies, counts, loads_by_cell, times, vdd, rate=CONVERSIONS_PE
         for name, cell in loads_by_cell.items():
             kind = energies[cell]
             if "period" in kind:
-                energy += periods * kind["period"] + counts[window][name] * kind["q_transition"]
+                seen = (clocked or {}).get(window, {}).get(name, periods)
+                energy += seen * kind["period"] + counts[window][name] * kind["q_transition"]
             else:
                 energy += counts[window][name] * kind["transition"] + kind["leakage"] * length
         return energy, length
@@ -617,10 +632,13 @@ def main():
         # activity of the gate netlist
         times = plan()
         changes, timescale_ps, code = simulate_activity(folder, folder / SYNTH_NETLIST, times)
-        counts = {}
+        counts, clocked = {}, {}
         for window in ("idle", "conversion"):
             bits = toggles(changes, times[window], timescale_ps)
             counts[window] = {name: bits[pins[output_pin(cell, pins)]] for cell, name, pins in instances}
+            # a gated clock pulses only in some periods, each pulse two transitions
+            clocked[window] = {name: bits[net] / 2 for cell, name, pins in instances
+                               for pin, net in pins.items() if pin in CLOCK_PINS and net != "clk_ref"}
 
         # one instance of each type at its mean load
         types = {}
@@ -633,7 +651,9 @@ def main():
         setups = {}
         for cell, cell_loads in types.items():
             mean = sum(cell_loads) / len(cell_loads)
-            if cell_is_flop(cell, ports):
+            if cell_is_clock_gate(cell, ports):
+                setups[cell] = ("gate", GATE_PINS[0], mean)
+            elif cell_is_flop(cell, ports):
                 clock = next(pin for pin in CLOCK_PINS if pin in ports[cell])
                 setups[cell] = ("flop", clock, mean)
             else:
@@ -647,7 +667,7 @@ def main():
         energies = cell_energies(parse_measured(run_ngspice(deck), names), setups, vdd)
 
         idle, conversion, total = logic_power(energies, counts, {name: cell for cell, name, _ in instances},
-                                              times, vdd)
+                                              times, vdd, clocked=clocked)
     except PowerError as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1

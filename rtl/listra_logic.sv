@@ -1,8 +1,8 @@
 // The logic of LISTRA turns the bank 0 taps and the latch snapshots of a start and a stop
 // edge into the interval in 62.5 ps steps. A free-running 8-bit counter is captured on both
 // edges of clk_ref when each tap is first seen, the bank 0 fine code picks the capture that
-// lies far from the edge, and two periods after the stop the four banks of each edge are
-// decoded and summed with 64 steps for every period between the two captures.
+// lies far from the edge, and two periods after the stop the banks are decoded. A pipeline of
+// one addition a period then forms the coarse count and the fine sum and adds them.
 // Then arm falls to clear both catches, rises again once the taps are low, and a period later
 // done (or overflow, when the interval does not fit in 14 bits, about 255 periods) is asserted
 // together with ready, so a start sent right after done or ready is timed. done and code hold
@@ -28,13 +28,16 @@ module listra_logic (
     // Beyond 257 periods the code is out of range whatever the fine codes say
     localparam logic [8:0] PeriodLimit = 9'd260;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         CLEAR,
         SETTLE,
         IDLE,
         TIMING,
         WAIT,
-        SUM,
+        SELECT,
+        DIFFERENCE,
+        ERROR,
+        INTERVAL,
         RESULT
     } state_t;
 
@@ -42,24 +45,30 @@ module listra_logic (
     logic       wait_count;
     logic [8:0] periods;
     logic [7:0] count;
+    logic       timed_out, busy;
 
-    logic       start_seen, stop_seen;
-    logic       start_sync, stop_sync;
+    logic       start_sync, stop_sync, start_clear, stop_clear, start_load, stop_load;
     logic [7:0] start_rise, start_fall, stop_rise, stop_fall;
+    logic       capture_enable, capture_clock, timer_clock;
+    logic       fine_clock, difference_clock, result_clock;
 
     logic [3:0] start_decoded [4];
     logic [3:0] stop_decoded [4];
-    logic [3:0] start_fine [4];
-    logic [3:0] stop_fine [4];
+    logic [3:0] start_base, stop_base;
+    logic [3:0] start_step [1:3];
+    logic [3:0] stop_step [1:3];
 
-    logic signed [7:0] start_sum, stop_sum;
-    logic signed [7:0] start_total, stop_total;
-    logic signed [9:0] coarse;
-    logic signed [16:0] interval;
     logic [7:0] start_coarse, stop_coarse, wrapped;
-    logic signed [7:0] coarse_error;
+    logic [8:0] error;
+    logic signed [4:0] base_difference;
+    logic signed [4:0] step_difference [1:3];
+    logic signed [7:0] fine_pair [2];
+    logic signed [7:0] fine_difference;
+    logic signed [2:0] wraps;
+    logic signed [15:0] partial;
+    logic signed [2:0] excess;
 
-    logic result_done, result_overflow;
+    logic result_done, result_overflow, in_range;
 
     // Period counter
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -70,35 +79,44 @@ module listra_logic (
     // Tap captures
     listra_edge_capture start_capture (
         .clk_ref,
+        .load_clock(capture_clock),
         .rst_n,
         .tap(start_tap),
         .count,
-        .seen(start_seen),
+        .sync(start_sync),
+        .clear(start_clear),
+        .load(start_load),
         .rise_count(start_rise),
         .fall_count(start_fall)
     );
 
     listra_edge_capture stop_capture (
         .clk_ref,
+        .load_clock(capture_clock),
         .rst_n,
         .tap(stop_tap),
         .count,
-        .seen(stop_seen),
+        .sync(stop_sync),
+        .clear(stop_clear),
+        .load(stop_load),
         .rise_count(stop_rise),
         .fall_count(stop_fall)
     );
 
-    // The control takes the taps through a second flop. The first one may be
-    // metastable, and only the captures read it.
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            start_sync <= 1'b0;
-            stop_sync  <= 1'b0;
-        end else begin
-            start_sync <= start_seen;
-            stop_sync  <= stop_seen;
-        end
-    end
+    // Clock gates
+    // The period timer runs while the start is held, the count registers pulse
+    // once for each capture, and the pipeline runs while busy. Each gate's clock
+    // pin sits ahead of the flops' clock tree, so every enable comes straight
+    // from flops. The pipeline has three gates of about 40 flops, which keeps
+    // each gated tree shallow and so the delay that the tree builder adds ahead
+    // of the capture flops to balance them.
+    assign capture_enable = start_load | stop_load;
+
+    listra_clock_gate timer_gate (.clock(clk_ref), .enable(start_sync), .gated(timer_clock));
+    listra_clock_gate capture_gate (.clock(clk_ref), .enable(capture_enable), .gated(capture_clock));
+    listra_clock_gate fine_gate (.clock(clk_ref), .enable(busy), .gated(fine_clock));
+    listra_clock_gate difference_gate (.clock(clk_ref), .enable(busy), .gated(difference_clock));
+    listra_clock_gate result_gate (.clock(clk_ref), .enable(busy), .gated(result_clock));
 
     // Bank decoders
     for (genvar bank = 0; bank < 4; bank++) begin : decode
@@ -112,22 +130,6 @@ module listra_logic (
         );
     end
 
-    listra_fine_sum start_adder (
-        .fine0(start_fine[0]),
-        .fine1(start_fine[1]),
-        .fine2(start_fine[2]),
-        .fine3(start_fine[3]),
-        .sum(start_sum)
-    );
-
-    listra_fine_sum stop_adder (
-        .fine0(stop_fine[0]),
-        .fine1(stop_fine[1]),
-        .fine2(stop_fine[2]),
-        .fine3(stop_fine[3]),
-        .sum(stop_sum)
-    );
-
     // Coarse count of an edge. Fine codes 0 to 3 lie near the rising edge of
     // clk_ref and 12 to 15 just before it, so these take the falling capture,
     // which reads one period more for 12 to 15.
@@ -140,40 +142,108 @@ module listra_logic (
         endcase
     endfunction
 
-    assign start_coarse = coarse_count(start_fine[0], start_rise, start_fall);
-    assign stop_coarse  = coarse_count(stop_fine[0], stop_rise, stop_fall);
+    // Period timer
+    always_ff @(posedge timer_clock or negedge rst_n) begin
+        if (!rst_n) periods <= 9'd0;
+        else if (state == TIMING && !stop_sync) periods <= periods + 9'd1;
+        else if (state == SETTLE || state == IDLE) periods <= 9'd1;
+    end
 
-    // The 8-bit difference wraps at 256 periods. The period timer is close
-    // to it, so it supplies the missing bit.
-    assign wrapped      = stop_coarse - start_coarse;
-    assign coarse_error = $signed(wrapped - periods[7:0]);
+    // Conversion pipeline
+    // The stages load on every pulse while busy and hold one addition each.
+    // Their inputs stand still from the end of WAIT, when the latches have
+    // settled and both captures have loaded, until arm falls in RESULT, so every
+    // stage is right by the time RESULT reads it. The fine sum of an edge is
+    // 4 F_0 plus the three bank steps, so the two edges are taken apart bank by
+    // bank.
+    always_ff @(posedge fine_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            start_base   <= 4'd0;
+            stop_base    <= 4'd0;
+            start_coarse <= 8'd0;
+            stop_coarse  <= 8'd0;
+            for (int bank = 1; bank < 4; bank++) begin
+                start_step[bank] <= 4'd0;
+                stop_step[bank]  <= 4'd0;
+            end
+        end else begin
+            start_base   <= start_decoded[0];
+            stop_base    <= stop_decoded[0];
+            start_coarse <= coarse_count(start_base, start_rise, start_fall);
+            stop_coarse  <= coarse_count(stop_base, stop_rise, stop_fall);
+            for (int bank = 1; bank < 4; bank++) begin
+                start_step[bank] <= start_decoded[bank] - start_decoded[0];
+                stop_step[bank]  <= stop_decoded[bank] - stop_decoded[0];
+            end
+        end
+    end
 
-    assign interval = $signed({coarse, 6'b000000}) + stop_total - start_total;
+    // The 8-bit difference of the counts wraps at 256 periods. Its distance
+    // from the period timer is small, and its sign and borrow say how many
+    // times 256 to add (wraps).
+    always_ff @(posedge difference_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            base_difference <= 5'sd0;
+            wrapped         <= 8'd0;
+            error           <= 9'd0;
+            fine_pair[0]    <= 8'sd0;
+            fine_pair[1]    <= 8'sd0;
+            fine_difference <= 8'sd0;
+            for (int bank = 1; bank < 4; bank++) step_difference[bank] <= 5'sd0;
+        end else begin
+            base_difference <= $signed({1'b0, stop_base}) - $signed({1'b0, start_base});
+            // A 4-bit step read as signed is the circular one, -8 to 7
+            for (int bank = 1; bank < 4; bank++) begin
+                step_difference[bank] <= $signed(stop_step[bank]) - $signed(start_step[bank]);
+            end
+            wrapped         <= stop_coarse - start_coarse;
+            error           <= {1'b0, wrapped} - {1'b0, periods[7:0]};
+            fine_pair[0]    <= $signed({base_difference, 2'b00}) + step_difference[1];
+            fine_pair[1]    <= step_difference[2] + step_difference[3];
+            fine_difference <= fine_pair[0] + fine_pair[1];
+        end
+    end
+
+    // The interval is 16384 wraps + partial, where partial = 64 wrapped +
+    // fine_difference. It fits the code when the 16384s of both add to zero.
+    assign excess   = wraps + $signed({partial[15], partial[15:14]});
+    assign in_range = excess == 3'sd0;
+
+    always_ff @(posedge result_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            wraps   <= 3'sd0;
+            partial <= 16'sd0;
+            code    <= 14'd0;
+        end else begin
+            wraps   <= $signed({2'b00, periods[8]}) + $signed({2'b00, error[8]})
+                     - $signed({2'b00, error[7]});
+            partial <= $signed({2'b00, wrapped, 6'b000000}) + fine_difference;
+            if (state == RESULT) begin
+                if (timed_out) code <= 14'h3fff;
+                else if (raw) code <= {6'd0, stop_base, start_base};
+                else if (!in_range) code <= 14'h3fff;
+                else code <= partial[13:0];
+            end
+        end
+    end
 
     // Control
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state           <= CLEAR;
             wait_count      <= 1'b0;
-            periods         <= 9'd0;
+            busy            <= 1'b0;
+            timed_out       <= 1'b0;
             arm             <= 1'b0;
             ready           <= 1'b0;
             done            <= 1'b0;
             overflow        <= 1'b0;
-            code            <= 14'd0;
             result_done     <= 1'b0;
             result_overflow <= 1'b0;
-            coarse          <= 10'sd0;
-            start_total     <= 8'sd0;
-            stop_total      <= 8'sd0;
-            for (int bank = 0; bank < 4; bank++) begin
-                start_fine[bank] <= 4'd0;
-                stop_fine[bank]  <= 4'd0;
-            end
         end else begin
             case (state)
                 CLEAR: begin
-                    if (!start_sync && !stop_sync && !start_seen && !stop_seen) begin
+                    if (start_clear && stop_clear) begin
                         arm        <= 1'b1;
                         wait_count <= 1'b0;
                         state      <= SETTLE;
@@ -183,8 +253,7 @@ module listra_logic (
                 SETTLE: begin
                     wait_count <= 1'b1;
                     if (start_sync) begin
-                        periods <= 9'd1;
-                        state   <= TIMING;
+                        state <= TIMING;
                     end else if (wait_count) begin
                         ready    <= 1'b1;
                         done     <= result_done;
@@ -198,7 +267,6 @@ module listra_logic (
                         ready    <= 1'b0;
                         done     <= 1'b0;
                         overflow <= 1'b0;
-                        periods  <= 9'd1;
                         state    <= TIMING;
                     end
                 end
@@ -206,49 +274,40 @@ module listra_logic (
                 TIMING: begin
                     result_done     <= 1'b0;
                     result_overflow <= 1'b0;
+                    timed_out       <= 1'b0;
                     if (stop_sync) begin
                         wait_count <= 1'b0;
                         state      <= WAIT;
                     end else if (periods == PeriodLimit) begin
-                        result_overflow <= 1'b1;
-                        code            <= 14'h3fff;
-                        arm             <= 1'b0;
-                        state           <= CLEAR;
-                    end else begin
-                        periods <= periods + 9'd1;
+                        timed_out <= 1'b1;
+                        busy      <= 1'b1;
+                        state     <= RESULT;
                     end
                 end
 
-                // Latches are read two periods after the stop tap
+                // busy opens the result clock for the load at the end of WAIT
                 WAIT: begin
                     wait_count <= 1'b1;
-                    if (wait_count) begin
-                        for (int bank = 0; bank < 4; bank++) begin
-                            start_fine[bank] <= start_decoded[bank];
-                            stop_fine[bank]  <= stop_decoded[bank];
-                        end
-                        state      <= SUM;
-                    end
+                    busy       <= 1'b1;
+                    if (wait_count) state <= SELECT;
                 end
 
-                SUM: begin
-                    start_total <= start_sum;
-                    stop_total  <= stop_sum;
-                    coarse      <= $signed({1'b0, periods}) + coarse_error;
-                    state       <= RESULT;
-                end
+                SELECT:     state <= DIFFERENCE;
+                DIFFERENCE: state <= ERROR;
+                ERROR:      state <= INTERVAL;
+                INTERVAL:   state <= RESULT;
 
                 RESULT: begin
-                    if (raw) begin
-                        code        <= {6'd0, stop_fine[0], start_fine[0]};
+                    if (timed_out) begin
+                        result_overflow <= 1'b1;
+                    end else if (raw) begin
                         result_done <= 1'b1;
-                    end else if (interval < 0 || interval > 17'sd16383) begin
-                        code            <= 14'h3fff;
+                    end else if (!in_range) begin
                         result_overflow <= 1'b1;
                     end else begin
-                        code        <= interval[13:0];
                         result_done <= 1'b1;
                     end
+                    busy  <= 1'b0;
                     arm   <= 1'b0;
                     state <= CLEAR;
                 end

@@ -3,7 +3,9 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-read_slang --top listra_logic rtl/listra_thermo_decode.sv rtl/listra_edge_capture.sv rtl/listra_fine_sum.sv rtl/listra_logic.sv
+# The kit's cells are known as black boxes, for the clock gates that the RTL instantiates
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS --top listra_logic rtl/listra_thermo_decode.sv rtl/listra_edge_capture.sv rtl/listra_clock_gate.sv rtl/listra_logic.sv
 synth -top listra_logic -flatten
 dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*

@@ -113,3 +113,22 @@ def test_power_known_answer():
     # conversion adds 6 gate toggles and 4 Q transitions to the idle rate
     assert conversion == pytest.approx(6 * 10e-15 + 4 * 30e-15)
     assert total == pytest.approx(idle + conversion * 1e6)
+
+
+def test_clock_gate_energies():
+    setups = {"c_gate": ("gate", "CLK", 50.0)}
+    measured = {"q_hold0": -20e-15, "q_toggle0": -140e-15}
+    energies = power.cell_energies(measured, setups, 2.0)
+    # held off: two periods of its own clock; held on: four gated-clock transitions more
+    assert energies["c_gate"]["period"] == pytest.approx(20e-15)
+    assert energies["c_gate"]["q_transition"] == pytest.approx(60e-15)
+
+
+def test_gated_flop_is_charged_only_its_pulses():
+    times = {"idle": (0.0, 40.0), "conversion": (40.0, 104.0)}
+    energies = {power.CLOCK_BUFFER: {"transition": 0.0}, "flop": {"period": 20e-15, "q_transition": 0.0}}
+    counts = {"idle": {"f1": 0}, "conversion": {"f1": 0}}
+    clocked = {"idle": {"f1": 0}, "conversion": {"f1": 3}}
+    idle, conversion, _ = power.logic_power(energies, counts, {"f1": "flop"}, times, 1.8, clocked=clocked)
+    assert idle == pytest.approx(0.0)
+    assert conversion == pytest.approx(3 * 20e-15)

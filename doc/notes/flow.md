@@ -31,20 +31,24 @@ The dual-edge capture picks the capture that lies at least a quarter period from
 
 ## Results
 
-Run `SIGNOFF_DIR=build/flow_dev python3 -m listra.flow` on the current rtl/.
+Run `signoff sim build/dev/flow.toml flow --corner tt`, which runs `python3 -m listra.flow` once. Without --corner, signoff starts the bench once for each of the five corners of the configuration at the same time, each on two threads, even though the bench names no_corners. The flow does not depend on the corner, so we run it at tt only.
 
-Routed layout with OpenRCX parasitics, run in build/flow_dev. The flow took 6 minutes 50 seconds (11 CPU minutes on two threads). The report step failed in that run on a command that this OpenROAD lacks, and after the fix it was run by hand on the same 6_final.odb with the bench's settings. The figures below come from the bench's own parsers on those logs. The whole bench has not yet been run again end to end.
+Routed layout with OpenRCX parasitics, on the RTL with the pipeline and the clock gates. The whole bench ran end to end in 6 minutes 48 seconds (11 CPU minutes), report step included.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | -6.164 (slow), -0.689 at fast |
-| hold_slack_ns | 0.138 (fast) |
+| setup_slack_ns | -0.010 (slow), 1.51 at fast |
+| hold_slack_ns | 0.096 (fast), 0.198 at slow |
 | route_violations | 0 |
 | antenna_violations | 0 |
-| capture_skew_ns | 0.24 (slow, all four capture flip-flops) |
+| capture_skew_ns | 1.01 (slow, seen_fall), 0.83 at seen |
 
-At the capture flip-flops the clock arrives 0.66 ns after clk_ref at the slow corner and the tap 0.42 ns after start_tap or stop_tap, through the input buffer that the flow adds. At the fast corner the difference is 0.10 to 0.13 ns.
+The setup and capture skew rows fail. The worst setup path after clock-tree synthesis was the 10-bit addition into partial (64 W plus the fine difference), 3.0 ns of logic between two gated clock trees. The capture skew fails because the tree builder balances the gated trees against the ungated flip-flops. Each gated tree starts behind a clock gate, so the builder adds delay buffers ahead of the ungated tree, and the capture flip-flops now see clk_ref 0.83 ns (rising) and 1.01 ns (falling) after their tap at the slow corner, against 0.24 ns before. At the fast corner the difference is 0.31 to 0.41 ns.
+
+An earlier run of the same bench, with a single gate for 189 flip-flops, gave a capture skew of 1.23 ns, and splitting the gates brought it to 1.01 ns. We have not yet found the change that brings it below 0.8 ns. The candidates are fewer gated flip-flops behind each gate, so that no buffer sits behind a gate, or keeping the capture flip-flops off the balanced tree.
 
 ## Design failure met
 
-At the slow corner the flow reported a worst setup slack of -6.55 ns after clock-tree synthesis. The failing path runs from stop_capture.fall_count through the coarse-count mux, the wrapped difference, coarse_error and the addition into coarse, about 8.2 ns of logic in one period, and it is launched on the falling edge, so it has half a period. The counts are frozen several periods before the SUM state reads them, but start_fine[0], which selects the capture in the coarse-count mux, is loaded only one period before SUM, so the path is a true single-period path and no multicycle exception applies. The fix belongs to the RTL. Registering start_coarse and stop_coarse in a state of their own, and splitting the addition of coarse from the interval sum, would leave each step well inside 4 ns at ss_100C_1v60.
+Before the pipeline, at the slow corner the flow reported a worst setup slack of -6.16 ns (routed, -6.55 ns after clock-tree synthesis). The failing path ran from stop_capture.fall_count through the coarse-count mux, the wrapped difference, coarse_error and the addition into coarse, about 8.2 ns of logic in one period, and it was launched on the falling edge, so it had half a period. The counts were frozen several periods before the SUM state read them, but start_fine[0], which selected the capture in the coarse-count mux, was loaded only one period before SUM, so the path was a true single-period path and no multicycle exception applied.
+
+We fixed it in the RTL. The count registers now load on the rising edge from a gated clock, so no path with logic starts at a falling-edge flip-flop. Only a direct flip-flop to flip-flop crossing of the falling flag has half a period. The arithmetic is a pipeline with one addition a stage (doc/notes/logic.md), and the coarse count needs no 10-bit addition. A single 8-bit addition with its flip-flops takes about 3.5 ns of the 4 ns period at ss_100C_1v60 with the derate, so the stages have little slack to spare.

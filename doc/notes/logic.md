@@ -19,15 +19,36 @@ The logic turns the two edge catches and their latch banks into a code. It runs 
 
 ## Conversion
 
-An 8-bit counter counts rising edges of clk_ref. Each bank 0 tap is sampled by one flip-flop on each edge of clk_ref, and a register beside each flip-flop follows the counter until its flip-flop first sees the tap high. The rising capture then holds n, the last rising edge before the tap, and the falling capture holds n or n + 1.
+An 8-bit counter counts rising edges of clk_ref. Each bank 0 tap is sampled by one flip-flop on each edge of clk_ref, and a second flip-flop on the same edge resolves metastability. The falling flag then crosses to the rising edge. Each capture register loads the counter once, on the rising edge after its synchronised flag first shows the tap, so it reads two periods more than the counter held when that edge first saw the tap. The rising capture then holds n + 2, where n is the last rising edge before the tap, and the falling capture holds n + 2 or n + 3. The offset of two is common to both edges and cancels in their difference. Earlier versions let the capture registers follow the counter every period until the tap arrived, which clocked and toggled 32 flip-flops for nothing while idle.
 
-Two periods after the stop tap is seen, each bank's circular thermometer code is decoded into its fine code F. A majority vote of every bit with its two neighbours removes an isolated wrong bit first, and F is the lowest 1-to-0 transition that remains. Banks 1 to 3 are unwrapped against bank 0 by the 4-bit signed difference. The coarse count C of an edge is the rising capture for F_0 of 4 to 11, the falling capture for F_0 of 0 to 3 and the falling capture less one for F_0 of 12 to 15, With clk_ref and ph0 aligned, the clock edge that takes the capture used lies at least a quarter period (1 ns) from the tap, so a skew of up to nearly 1 ns between them still gives the right period. The code is
+Two periods after the control sees the stop, each bank's circular thermometer code is decoded into its fine code F. A majority vote of every bit with its two neighbours removes an isolated wrong bit first, and F is the lowest 1-to-0 transition that remains. Banks 1 to 3 are unwrapped against bank 0 by the 4-bit signed difference. The coarse count C of an edge is the rising capture for F_0 of 4 to 11, the falling capture for F_0 of 0 to 3 and the falling capture less one for F_0 of 12 to 15, With clk_ref and ph0 aligned, the clock edge that takes the capture used lies at least a quarter period (1 ns) from the tap, so a skew of up to nearly 1 ns between them still gives the right period. The code is
 
     code = 64 (C_stop - C_start) + sum over k of (F_stop,k - F_start,k)
 
 For example, a start 40 ps after a reference edge reads F = 0 in all four banks, and a stop 9.7 ns later reads 6, 7, 7 and 7, so the code is 128 + 27 = 155 (9.69 ns).
 
 The 8-bit difference of the counts wraps at 256 periods. A 9-bit timer counts periods from the start, and since it is within a few periods of the true difference it supplies the ninth bit. A code below 0 or above 16383 raises overflow instead of done, and so does a start with no stop for 260 periods. An overflow leaves code at 16383.
+
+## Pipeline and latency
+
+The arithmetic runs as a pipeline with at most one addition between two flip-flops, because a single 8-bit to 10-bit addition already takes most of a 4 ns period at ss_100C_1v60 with the 5% derate. The stages load on every clock pulse while the control is busy, and their inputs stand still from the end of WAIT until arm falls, so each stage is right by the time the next one reads it. The fine sum of an edge is 4 F_0 plus the three bank steps, so we take the two edges apart bank by bank rather than summing each edge first. The coarse part avoids a 10-bit addition. The low eight bits of the coarse count are the wrapped difference W itself, and the borrow and sign of W less the timer's low byte say how many times 256 to add.
+
+| State | Periods | Work |
+|---|---|---|
+| TIMING | until the stop | timer counts |
+| WAIT | 2 | latches settle, then the decoded codes and bank steps load |
+| SELECT | 1 | coarse count of each edge, bank differences |
+| DIFFERENCE | 1 | wrapped difference, pairs of bank differences |
+| ERROR | 1 | wrapped difference less the timer, fine difference |
+| INTERVAL | 1 | 64 W plus the fine difference, and the multiple of 256 |
+| RESULT | 1 | range check, code, arm falls |
+| CLEAR, SETTLE | 4 to 5 | catches clear, arm rises, done and ready |
+
+With taps that clear 0.6 ns after arm falls, done rises 15 periods after the rising edge that first samples the stop tap (RTL in Icarus, the power bench's stimulus). The version before the pipeline took 11 periods. The pipeline adds three periods, and the longer synchronisers of the captures add one to the clearing.
+
+## Clock gating
+
+Five of the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1) stop the clock of every register that loads only now and then. The period timer runs while the start is held, the four capture registers pulse once for each capture, and the pipeline with the code runs while the control is busy. The pipeline has three gates of 33 to 61 flip-flops each, which keeps each gated clock tree shallow. The stock flow's tree builder balances every gated tree against the ungated flip-flops by adding delay ahead of the latter, and a deep gated tree would push the clock at the capture flip-flops far behind the taps. Each gate's clock pin sits ahead of the flip-flops' tree, so its enable comes straight from flip-flops. rtl/listra_clock_gate.sv instantiates the kit's cell when SYNTHESIS is defined (the stock flow and synth/listra_logic.tcl define it) and a latch and an AND gate otherwise, for Icarus and the cosimulation.
 
 ## Control
 
@@ -43,14 +64,14 @@ With raw high, code carries F_0 of the start in bits 3:0 and F_0 of the stop in 
 - tb_thermo_decode checks the decoder on runs of six to ten ones at every position, with and without one wrong bit.
 - tb_reset starts with every flip-flop and latch input unknown, applies the reset, makes a conversion, an overflow and a reset during a conversion, and counts the outputs that were ever x or z from the reset on.
 
-All three gave failures = 0 and unknown_outputs = 0 (2846 conversions and 1360 decoder patterns, RTL in Icarus 13). The Yosys netlist passes tb_listra_logic with no failure and tb_reset with no unknown output in Icarus with the kit's functional cell models at zero delay. With the models' 1 ns unit delay the reset test counts all 18 outputs as unknown, because they stay x for that 1 ns after the reset is applied.
+After the pipeline and the clock gates went in, all three gave failures = 0 and unknown_outputs = 0 (2846 conversions and 1360 decoder patterns, RTL in Icarus 13). No testbench assumes a fixed latency, so none was changed. Before that change, the Yosys netlist passed tb_listra_logic with no failure and tb_reset with no unknown output in Icarus with the kit's functional cell models at zero delay. With the models' 1 ns unit delay the reset test counts all 18 outputs as unknown, because they stay x for that 1 ns after the reset is applied.
 
 ## Cosimulation
 
 circuits/listra_logic.spice wraps the compiled logic in a d_cosim instance (simulation="ivlng") between adc_bridge inputs and dac_bridge outputs, every bridge and the d_cosim instance with a 10 ps delay. The bridge threshold is vdd/2 and the output level vdd, from the parameter vdd that every deck sets to the vccd level. Each input carries 3 fF of estimated pin and wire load, and each output is driven by an inverter with the output pair of sky130_fd_sc_hd__buf_2 on vccd.
 
-The d_cosim model finds the compiled logic at $ROOT/build/logic/listra_logic_cosim.vvp, which signoff resolves in every deck. It must be built before any deck that includes the subcircuit, with `python3 -m listra.logic cosim`, by the same Icarus as the libvvp that ngspice loads (Icarus 13 in /usr/local). benches/cosim.sp drives one conversion from PWL sources through 50 ohm and prints code_read and cosim_ok.
+The d_cosim model finds the compiled logic at $ROOT/build/logic/listra_logic_cosim.vvp, which signoff resolves in every deck. It must be built before any deck that includes the subcircuit, with `python3 -m listra.logic cosim`, by the same Icarus as the libvvp that ngspice loads (Icarus 13 in /usr/local). benches/cosim.sp drives one conversion from PWL sources through 50 ohm and prints code_read and cosim_ok. The taps now fall at 97 ns, after arm has fallen, and the transient runs to 135 ns, since done rises about 16 ns later than before. With the current RTL it printed code_read = 155 and cosim_ok = 1 (`signoff sim build/dev/logic.toml cosim --corner tt`).
 
 ## Synthesis
 
-`yosys -c synth/listra_logic.tcl` maps the logic to sky130_fd_sc_hd at the tt Liberty corner and writes build/logic/listra_logic_synth.v and its statistics. It gives 1430 cells, 141 of them flip-flops, and 11046 um2 of cell area.
+`yosys -c synth/listra_logic.tcl` maps the logic to sky130_fd_sc_hd at the tt Liberty corner and writes build/logic/listra_logic_synth.v and its statistics. The script reads the kit's Liberty as black boxes and defines SYNTHESIS, so that the clock gates map to the kit's cell. It gave 1317 cells, 215 flip-flops and 5 clock gates, and 12130 um2 of cell area (run inside the power bench). Only about 32 of the flip-flops see every clock edge. Before the pipeline and the gates it gave 1430 cells and 141 flip-flops, all clocked every period, in 11046 um2.

@@ -8,26 +8,28 @@ We first tried the whole gate netlist as one ngspice transient, with only the su
 
 The bench therefore splits the work the way a Liberty power view does.
 
-1. Icarus runs the synthesised netlist on the kit's functional Verilog models (zero delay). The stimulus is a reset, eight idle periods with the loop locked and armed, and one conversion: a start 0.1 ns after a clk_ref edge and a stop 9.7 ns later, with the latch outputs changing 0.4 ns after each bank's instant, each bank's catch 62.5 ps after the previous one, and the taps clearing 0.6 ns after arm falls. The latches held a code four slots away before, which toggles eight of sixteen latches in a bank, the mean over all positions. The run must read code 155 with done and ready high, or the bench fails.
-2. ngspice simulates, at the corner, one instance of each cell type on its own supply, driving the mean load of that type in this netlist. A gate gets one input toggled with the others set so that the output follows it, which gives the energy of an output transition and the leakage. A flip-flop is simulated twice, with D held and with D toggling every period, which gives the energy of a clock period and of a Q transition.
-3. The toggle counts of every instance's output in the idle window (8 periods) and the conversion window (16 periods) weight those energies. The conversion's energy is its window's energy less the idle power over the same time, and the power is vccd times the idle current plus the conversion energy at one million conversions a second.
+1. Icarus runs the synthesised netlist on the kit's functional Verilog models (zero delay). The stimulus is a reset, eight idle periods with the loop locked and armed, and one conversion of 24 periods from the start's edge: a start 0.1 ns after a clk_ref edge and a stop 9.7 ns later, with the latch outputs changing 0.4 ns after each bank's instant, each bank's catch 62.5 ps after the previous one, and the taps clearing 0.6 ns after arm falls on the 12th rising edge after the start's. The latches held a code four slots away before, which toggles eight of sixteen latches in a bank, the mean over all positions. The run must read code 155 with done and ready high, or the bench fails.
+2. ngspice simulates, at the corner, one instance of each cell type on its own supply, driving the mean load of that type in this netlist. A gate gets one input toggled with the others set so that the output follows it, which gives the energy of an output transition and the leakage. A flip-flop is simulated twice, with D held and with D toggling every period, which gives the energy of a clock period and of a Q transition. A clock gate is simulated held off and held on, which gives the energy of a clock period and of a transition of its gated clock at its load.
+3. The toggle counts of every instance's output in the idle window (8 periods) and the conversion window (24 periods) weight those energies. A flip-flop behind a clock gate is charged a clock period only for each pulse of its gated clock. The conversion's energy is its window's energy less the idle power over the same time, and the power is vccd times the idle current plus the conversion energy at one million conversions a second.
 
-The synthesised netlist has no clock tree, so one clkbuf_16 on vccd drives clk_ref into the 141 clock pins and its wire. Loads are estimates until the routed layout gives its own: a net carries 1 fF plus 1 fF per extra pin of wire, and 2 fF for each sink pin. Outputs carry 5 fF. Zero-delay activity misses glitches in the decoders and adders, which switch once per conversion, so the conversion energy reads low. It is small next to the idle power.
+The synthesised netlist has no clock tree, so one clkbuf_16 on vccd drives clk_ref into its clock pins and their wire, and each clock gate drives its own flip-flops directly. The flow's clock tree adds buffers behind the gates that this count leaves out, but they too switch only when their gate is open. Loads are estimates until the routed layout gives its own: a net carries 1 fF plus 1 fF per extra pin of wire, and 2 fF for each sink pin. Outputs carry 5 fF. Zero-delay activity misses glitches in the decoders and adders, which switch once per conversion, so the conversion energy reads low. It is small next to the idle power.
 
 ## Results
 
-Synthesised netlist (no layout), tt, `signoff sim build/dev/power.toml logic_power --corner tt`, 21 CPU seconds in all.
+Synthesised netlist (no layout), tt, `signoff sim build/dev/power.toml logic_power --corner tt`, with the pipeline and the clock gates.
 
-| Figure | Value |
-|---|---|
-| logic_cells | 1430 |
-| logic_code | 155 |
-| logic_idle_mw | 1.154 |
-| logic_conversion_pj | 11.3 |
-| logic_power_mw | 1.166 |
+| Figure | Before | After |
+|---|---|---|
+| logic_cells | 1430 | 1317 |
+| logic_code | 155 | 155 |
+| logic_idle_mw | 1.154 | 0.364 |
+| logic_conversion_pj | 11.3 | 38.6 |
+| logic_power_mw | 1.166 | 0.402 |
 
-Only tt has been run.
+The "before" column is the earlier run of the same bench, with 141 flip-flops on clk_ref and a conversion window of 16 periods. The conversion energy grew because the pipeline's flip-flops are clocked for seven periods of each conversion, and the window now covers the whole conversion up to done. Only tt has been run.
 
 ## Design failure met
 
-The plan budgets the logic at 0.3 mW, and the netlist draws 1.17 mW. Almost all of it is the clock. Every one of the 141 flip-flops takes about 17 fJ a period, 0.59 mW at 250 MHz, and the clock buffer charges about 0.47 pF of pins and wire each period, 0.38 mW. The fix is to clock only what must move each period. About 72 flip-flops (the fine codes, the two totals, coarse and code) load once per conversion and could sit behind a kit clock gate (dlclkp) enabled by the state machine, which would save roughly half of the idle power. Until then the macro's power row must carry about 0.9 mW more than planned.
+The plan budgets the logic at 0.3 mW, and the first netlist drew 1.17 mW. Almost all of it was the clock. Every one of the 141 flip-flops took about 17 fJ a period, 0.59 mW at 250 MHz, and the clock buffer charged about 0.47 pF of pins and wire each period, 0.38 mW. About 72 flip-flops loaded once per conversion, and the 32 capture registers followed the counter every period while idle.
+
+We now clock only what must move each period. The capture registers load once per capture instead of following the counter, and five kit clock gates (dlclkp) stop the clock of the period timer, the capture registers, the pipeline and the code between loads. About 32 flip-flops and the five gates' clock pins remain on clk_ref. The logic now draws 0.40 mW, still 0.1 mW over the plan, so the macro's power row must carry that much more than planned.
