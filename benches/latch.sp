@@ -76,7 +76,8 @@ Vn15 sn15 0 pwl(0 {vcm+0.45} 2.5n {vcm+0.45} 2.55n {vcm-0.45})
 Rp15 sp15 in15p 50
 Rn15 sn15 in15n 50
 
-Xbank clk in0p in0n in1p in1n in2p in2n in3p in3n in4p in4n in5p in5n in6p in6n in7p in7n in8p in8n in9p in9n in10p in10n in11p in11n in12p in12n in13p in13n in14p in14n in15p in15n
+* the ph16 latch shares input 0
+Xbank clk in0p in0n in1p in1n in2p in2n in3p in3n in4p in4n in5p in5n in6p in6n in7p in7n in8p in8n in9p in9n in10p in10n in11p in11n in12p in12n in13p in13n in14p in14n in15p in15n in0p in0n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda 0 listra_bank
 
 * offset bank: 1 ns clock while the difference ramps by 1 mV a clock
@@ -86,7 +87,7 @@ Vramp_p ramp_p_source 0 pwl(0 {vcm-0.015} 0.5n {vcm-0.015} 60.5n {vcm+0.015})
 Vramp_n ramp_n_source 0 pwl(0 {vcm+0.015} 0.5n {vcm+0.015} 60.5n {vcm-0.015})
 Rramp_p ramp_p_source ramp_p 50
 Rramp_n ramp_n_source ramp_n 50
-Xramp ramp_clk ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n
+Xramp ramp_clk ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n ramp_p ramp_n
 + ramp_q0 ramp_q1 ramp_q2 ramp_q3 ramp_q4 ramp_q5 ramp_q6 ramp_q7 ramp_q8 ramp_q9 ramp_q10 ramp_q11 ramp_q12 ramp_q13 ramp_q14 ramp_q15 vdda 0 listra_bank
 
 * logic input on every output

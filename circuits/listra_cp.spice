@@ -19,8 +19,8 @@ XPB4 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4.15 l=1 ad=1.2 as=1.2 pd=8.88 ps
 * dn source, 4x the reference
 XND ndn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNDC ndc nbc ndn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNDS vctrl dn ndc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDD dump dnb ndc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDS vctrl dn ndc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNDD dump dnb ndc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * up source, 0.85 of dn plus legs of 2, 4, 8 and 16%
 XPU nup pb vdda vdda sky130_fd_pr__pfet_01v8 w=17.85 l=1 ad=5.18 as=5.18 pd=36.28 ps=36.28
@@ -33,8 +33,11 @@ XPE1 nup trimb1 nt1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XPE2 nup trimb2 nt2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPE3 nup trimb3 nt3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPUC npc pbc nup vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPUS vctrl upb npc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPUD dump up npc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Switch widths are set by the charge each pair passes in a 120 ps pulse, not by
+* strength. Around each edge both PMOS switches are briefly off, and what npc
+* stores then leaks to dump, so the up pair stays small.
+XPUS vctrl upb npc vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUD dump up npc vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim inputs
 XPI0 trimb0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,10 +1,10 @@
 * LISTRA delay-locked loop
 .subckt listra_dll ref_clk rst_n trim0 trim1 trim2 trim3
-+ bph0p bph0n bph1p bph1n bph2p bph2n bph3p bph3n bph4p bph4n bph5p bph5n bph6p bph6n bph7p bph7n bph8p bph8n bph9p bph9n bph10p bph10n bph11p bph11n bph12p bph12n bph13p bph13n bph14p bph14n bph15p bph15n
++ bph0p bph0n bph1p bph1n bph2p bph2n bph3p bph3n bph4p bph4n bph5p bph5n bph6p bph6n bph7p bph7n bph8p bph8n bph9p bph9n bph10p bph10n bph11p bph11n bph12p bph12n bph13p bph13n bph14p bph14n bph15p bph15n bph16p bph16n
 + clk_ref vctrl vdda vss
 
 * reference and line
-Xref ref_clk ph0p ph0n clk_ref vdda vss listra_ref_buffer
+Xref ref_clk ph0p ph0n clk_ref vctrl vbp vdda vss listra_ref_buffer
 Xline ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n ph9p ph9n ph10p ph10n ph11p ph11n ph12p ph12n ph13p ph13n ph14p ph14n ph15p ph15n ph16p ph16n vctrl vbp vdda vss listra_delay_line
 
 * phase buffers
@@ -78,16 +78,6 @@ Cwire15p bph15p vss 10f
 Cwire15n bph15n vss 10f
 Cwire16p bph16p vss 10f
 Cwire16n bph16n vss 10f
-
-* ph16 carries eight idle latches, as the banks load every other phase
-Xload0 vss bph16p bph16n idle0 vdda vss listra_latch
-Xload1 vss bph16p bph16n idle1 vdda vss listra_latch
-Xload2 vss bph16p bph16n idle2 vdda vss listra_latch
-Xload3 vss bph16p bph16n idle3 vdda vss listra_latch
-Xload4 vss bph16p bph16n idle4 vdda vss listra_latch
-Xload5 vss bph16p bph16n idle5 vdda vss listra_latch
-Xload6 vss bph16p bph16n idle6 vdda vss listra_latch
-Xload7 vss bph16p bph16n idle7 vdda vss listra_latch
 
 * loop
 Xpfd bph0p bph16p hold vctrl vbp up upb dn dnb vdda vss listra_pfd

@@ -14,8 +14,8 @@ PERIOD_NS = 4.0
 
 # Test pairs: length and start phase after a reference edge
 PAIRS_NS = [(4.1, 0.05), (9.7, 1.3), (15.3, 2.45), (24.9, 3.6)]
-SETTLE_NS = 300.0
-GAP_NS = 32.0
+SETTLE_NS = 200.0
+GAP_NS = 72.0
 START_WIDTH_NS = 2.0
 
 
@@ -146,6 +146,18 @@ def run_ngspice(deck, workdir):
     return text
 
 
+def logic_power(folder):
+    """The logic's power (mW) from its synthesised netlist on the kit's cells, run in folder."""
+    folder.mkdir(exist_ok=True)
+    result = subprocess.run([sys.executable, "-m", "listra.logic_power"], capture_output=True, text=True,
+                            env=os.environ | {"SIGNOFF_DIR": str(folder)}, check=False)
+    (folder / "logic_power.log").write_text(result.stdout + result.stderr)
+    figures = wave.parse_figures(result.stdout)
+    if result.returncode != 0 or "logic_power_mw" not in figures:
+        raise BenchError(f"logic power failed: {result.stderr.strip()[-300:]}")
+    return figures["logic_power_mw"]
+
+
 def main():
     root = Path.cwd()
     workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -205,8 +217,11 @@ def main():
     quiet = (start_edges[0] - 30e-9, start_edges[0] - 2e-9)
     busy = (start_edges[0] - 2e-9, t[-1])
     power, idle = conversion_power(t, -run["idda"], vdd, quiet, busy, len(times))
-    print(f"power_analog_mw = {power * 1e3:.4f}")
-    print(f"power_locked_idle_mw = {idle * 1e3:.4f}")
+    logic = logic_power(workdir / "logic_power")
+    print(f"power_vdda_mw = {power * 1e3:.4f}")
+    print(f"power_vdda_idle_mw = {idle * 1e3:.4f}")
+    print(f"power_logic_mw = {logic:.4f}")
+    print(f"power_mw = {power * 1e3 + logic:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # Delay-locked loop
 
-The timing core is a line of sixteen current-starved differential elements locked to one period of the 250 MHz reference, so each element is one 250 ps slot. The reference buffer drives ph0, elements E0 to E15 produce ph1 to ph16, and a dummy element E16 gives ph16 the same load as every other phase. Each phase and polarity has its own phase buffer, and the banks, the PFD and the dummy loads hang on the buffers only, so the line never sees a latch.
+The timing core is a line of sixteen current-starved differential elements locked to one period of the 250 MHz reference, so each element is one 250 ps slot. The reference buffer drives ph0 through a copy of a delay element, elements E0 to E15 produce ph1 to ph16, and a dummy element E16 gives ph16 the same load as every other phase. Each phase and polarity has its own phase buffer, and the banks and the PFD hang on the buffers only, so the line never sees a latch. Every bank has a seventeenth latch on ph16 whose output is left unused, so ph16's buffers carry the same latches as every other phase, in the same clock state.
 
 The PFD compares buffered ph16p with the next buffered ph0p. Its up and dn outputs steer two always-on current sources either onto vctrl or onto a dump node, which the dump buffer holds at vctrl. The replica bias turns vctrl into vbp, and the line's NMOS starving devices sit on vctrl while the PMOS ones sit on vbp.
 
@@ -11,17 +11,18 @@ The PFD compares buffered ph16p with the next buffered ph0p. Its up and dn outpu
 | listra_delay_cell | inp inn outp outn vctrl vbp vdda vss | two starved inverters (starving NMOS 4/0.5, PMOS 8/0.5), keepers 0.42/0.5, 3 fF wire on each output |
 | listra_delay_line | ph0p ph0n ... ph16p ph16n vctrl vbp vdda vss | E0 to E15 and the dummy E16 |
 | listra_phase_buffer | in out vdda vss | two inverters, 0.84/0.42 then 3/1.5 |
-| listra_ref_buffer | ref_clk outp outn clk_ref vdda vss | squaring pair, two cross-coupled stages, clk_ref copy |
+| listra_ref_buffer | ref_clk outp outn clk_ref vctrl vbp vdda vss | squaring pair, two cross-coupled stages, one delay element as the output stage, clk_ref copy |
 | listra_cp | up upb dn dnb trim0 trim1 trim2 trim3 vctrl dump vbp vdda vss | cascoded steering pump and the 2 pF MIM loop capacitor |
 | listra_cp_buffer | inp out vbp vdda vss | five-transistor unity-gain buffer, tail from vbp |
 | listra_bias | vctrl vbp rst_n hold vdda vss | replica, release timer, vctrl pull-up |
-| listra_dll | ref_clk rst_n trim0..trim3 bph0p bph0n ... bph15p bph15n clk_ref vctrl vdda vss | the level above, included by the benches |
+| listra_dll | ref_clk rst_n trim0..trim3 bph0p bph0n ... bph16p bph16n clk_ref vctrl vdda vss | the level above, included by the benches |
+| listra_bank | clk in0p in0n ... in16p in16n q0 ... q15 vdda vss | seventeen latches on one clk, the last on ph16 with its output unused |
 
 The dump buffer takes vbp as its bias port. The PFD and the latch are separate cells and are only instantiated here.
 
 ## Pump and loop gain
 
-The pump reference is a copy of the replica current (a 0.42/0.5 PMOS on vbp, about 1/20 of an element's current), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four times the reference and up is 0.85 of dn plus binary legs of 2, 4, 8 and 16% switched in by trim3..trim0. The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it.
+The pump reference is a copy of the replica current (a 0.42/0.5 PMOS on vbp, about 1/20 of an element's current), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four times the reference and up is 0.85 of dn plus binary legs of 2, 4, 8 and 16% switched in by trim3..trim0. The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below).
 
 At tt with vctrl held at 0.95 V the pump carries 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt). The line's slope near lock is about 29 ns/V (line_delay, schematic/tt), so the loop gain is 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period.
 
@@ -37,26 +38,24 @@ All figures are from the schematic at tt, with the held trim code 8.
 |---|---|---|
 | element delay at vctrl = vdda, 1.0, 0.9, 0.85 V | 104, 145, 209, 299 ps | line_delay |
 | line delay at vctrl = vdda | 1.65 ns | line_delay |
-| start-up (supply at 90% to the first ph16 edge) | 2.9 ns | lock |
-| lock time | 136 ns | lock |
-| vctrl at lock | 0.874 V | lock |
-| locked periods | 1.008 | lock |
-| static phase error | +32 ps | lock |
-| slot DNL, INL | 29.2, 30.6 ps | lock |
-| up/dn overlap | 96 ps | lock |
-| largest phase error after the banks fire | +66 ps | lock |
-| dump buffer phase margin | 129 deg | cp_buffer |
-| slot INL, mismatch samples 1 and 2 | 73.8, 31.7 ps | line_mismatch |
+| start-up (supply at 90% to the first ph16 edge) | 3.1 ns | lock |
+| lock time | 157 ns | lock |
+| vctrl at lock | 0.873 V | lock |
+| locked periods | 1.006 | lock |
+| static phase error | +24.5 ps | lock |
+| slot DNL, INL | 22.8, 22.8 ps | lock |
+| up/dn overlap | 99 ps | lock |
+| largest phase error after the banks fire | +27.5 ps | lock |
+| dump buffer phase margin (before the switch change) | 129 deg | cp_buffer |
+| slot INL, mismatch samples 1 and 2 (before the changes below) | 73.8, 31.7 ps | line_mismatch |
 
-The lock run takes about 9 CPU minutes for 216 ns and line_delay about 8, most of it in the 136 latches that load the phase buffers.
+The lock bench now fires the banks at 205 ns, since the loop was still settling at 180 ns in one run. It takes about 11 CPU minutes for 241 ns and line_delay about 8, most of it in the 136 latches that load the phase buffers.
 
 ## Open problems
 
-**Static phase error.** The PFD settles with buffered ph16p about 45 ps after ph0p at its own inputs, and the differential crossings show +32 ps. The difference comes from the edge shapes. The single-ended rise of an element's buffered output lags its differential crossing by 37 ps, and the reference buffer's by only 20 ps. The +32 ps error also makes the last slot 29 ps short and sets the slot INL. The trim moves the phase error by only about 2 ps a code with a 96 ps overlap, so it cannot take out 32 ps. Likely causes of the 45 ps are switch charge injection into vctrl (the up switches are twice the width of the dn switches) and the PFD's own path difference. Neither has been measured separately yet.
+**Static phase error.** With the fixes below the loop settles at +24.5 ps, still outside the 20 ps limit, and the last slot is 23 ps short (lock, schematic/tt). ph0 and ph16 now have the same edge shape (lags of 37.8 and 35.7 ps), so the error is what the PFD and pump need at their inputs, +23.6 ps single-ended. The deck with identical buffered inputs balances at +12 ps, so about half of it is the pump's remaining loss of up charge and the rest comes with the slower element-shaped edges that the real inputs have, which that deck did not reproduce. Making the up pair lose nothing needs up and upb that switch the PMOS pair make-before-break, which is a change in the PFD's output stage, or a pump with NMOS switches on both sides. The acquisition also overshoots to +48 ps and takes about eight periods to settle.
 
-**Error after the banks fire.** Once the banks' clocks go high, their input pairs turn on and load ph0 to ph15's buffers more than ph16's, whose dummy latches keep their clocks low. The phase error drifts from +32 ps to +66 ps over four periods and settles near +55 ps.
-
-**Element mismatch.** Two mismatch samples give slot DNL up to 43 ps and slot INL of 74 and 32 ps against 40 ps (line_mismatch, schematic/tt, samples 1 and 2). The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Sample 1 had also not settled by the end of its 120 ns. Larger starving devices, or a lock point at higher overdrive, are needed, and all 16 samples have not been run.
+**Element mismatch.** Two mismatch samples give slot DNL up to 43 ps and slot INL of 74 and 32 ps against 40 ps (line_mismatch, schematic/tt, samples 1 and 2). The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Sample 1 had also not settled by the end of its 120 ns. Larger starving devices, or a lock point at higher overdrive, are needed, and all 16 samples have not been run. For 5 ps the element current has to scatter by about 2% or less. With the starving NMOS at 2 um^2 and 0.3 V of overdrive, a Pelgrom coefficient near 5 mV um gives about 3.5 mV and 2.5% from that device alone, before the starving PMOS, the switching devices, the keepers and the phase buffers. Quartering its threshold scatter takes 16 times the area (for example 16/2 in place of 4/0.5), and on 36 elements that puts about 9 pF of gate on vctrl, more than four times the loop capacitor, so the pump current and loop capacitor would have to be reworked with it. Which device dominates has not been simulated, and line_mismatch was not run after these changes.
 
 ## Problems met and fixed
 
@@ -67,3 +66,9 @@ The lock run takes about 9 CPU minutes for 216 ns and line_delay about 8, most o
 **Start-up fired at lock.** In the first complete lock run the timer's charge at lock was only slightly above its leak, and at 107.5 ns hold rose again, pulled vctrl to 1.4 V and restarted acquisition (lock, schematic/tt). The timer's charging mirror was made 2.4 times wider and its leak 1.5 times longer, so the lock current is now about four times the trip current.
 
 **Slow settling.** With a half-size replica and a 3 uA pump reference feeding 36 um^2 of mirror gate, the pump bias lagged vctrl by up to 17 ns. During acquisition up and dn then followed vctrl at different rates, and the phase error overshot to +152 ps and decayed by only a quarter a period (lock, schematic/tt). The replica is now full size, the reference current doubled and the mirror gate area halved.
+
+**Error after the banks fire.** ph16's buffers carried eight latches of their own with clk tied low. Once the banks fire, the latches on ph0 to ph15 go from 3.8 fF to 10.3 fF of input and those buffers slow, while ph16's do not, so the phase error drifted from +32 ps to +66 ps over four periods (lock, schematic/tt). Every bank now has a seventeenth latch on ph16, its output unused, and the dummies are gone, so ph16 carries the same load as every other phase whatever the banks do. With this change alone the lock run gave +28.8 ps before the banks fire and at most +30.7 ps after (lock, schematic/tt).
+
+**Pump lost up charge in short pulses.** We measured the pump and PFD alone, with ref and fb from identical phase buffers, vctrl held at 0.874 V and a zero-volt source in series with each switch (a short deck, schematic/tt). With the edges aligned the pump drew a net 2.2 fC a period out of vctrl, although up and dn were 22.9 and 22.7 uA and their widths within 3 ps, so the PFD's own path difference is small. The up switch passed only 0.50 fC a period against 2.7 fC for dn. The switch sources sit near 1.05 V (up) and 0.81 V (dn), so a switch conducts only with its gate within about 0.5 V of a rail, and around each edge of the 120 ps pulse both PMOS switches are off for a while. npc then rises by up to 0.3 V, and after the pulse that charge goes to dump, which jumps by 40 mV and takes nanoseconds to recover. The loop made up for it with ref about 30 ps ahead of fb at the PFD's inputs. Smaller up switches pass more (1.43 fC at 2 um, 1.55 fC at 1 um), and wider dn switches pass less of the short pulse (2.04 fC at 4 um). With 2 um up switches and 4 um dn switches the net charge at alignment is -0.62 fC, and the pump balances with fb 12 ps behind ref. 1 um up switches would lose 20% of the up current at vctrl = 1.3 V, and at 2 um up is 0.96 of dn there (0.99 before), so the ratio drift across corners has to be checked again.
+
+**ph0 edge shape.** The reference buffer drove ph0 with a plain inverter pair, so buffered ph0p's single-ended rise trailed its differential crossing by 20 ps, against 37 ps for every element's phase (lock, schematic/tt). The loop aligns single-ended edges at the PFD, so ph0's differential crossing sat 17 ps away from where the line's crossings put it. The buffer's last stage is now a delay element on vctrl and vbp, and the two lags are 37.6 and 37.0 ps (lock, schematic/tt). ph0 now trails clk_ref by about one element delay more than before, which stays well inside the 1 ns the logic tolerates.

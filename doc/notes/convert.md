@@ -1,0 +1,11 @@
+# Whole-macro conversion bench
+
+The convert bench (`python3 -m listra.convert`) simulates the top level, circuits/listra.spice, with every analog block as transistors and the logic in Icarus through d_cosim. It ramps both supplies and rst_n from zero over 10 ns, lets the DLL lock from power-up, and from 200 ns on sends the four test pairs (4.1, 9.7, 15.3 and 24.9 ns, starting 0.05, 1.3, 2.45 and 3.6 ns after a reference edge) through 50 ohm with 50 ps edges. Each pair waits for done before the next start. The bench reads each code on the rising edge of done and compares it with the interval between the start and stop crossings at the macro's pins.
+
+## Problems met and fixed
+
+**Operating point of the whole macro.** The first deck started from an operating point with the supplies up. ngspice fell into dynamic gmin stepping and had not finished after 10 CPU minutes (schematic/tt). The deck now skips the operating point (`uic`) and ramps the supplies from zero, which is also what the specification asks of the lock: the DLL starts from power-up.
+
+**Print step.** A 10 ps print step limits ngspice's own step to 10 ps, and 20 ns of the whole macro took 3 CPU minutes (schematic/tt). With a 50 ps print step the phase edges still set the internal step, and the waveforms are written at the simulator's own time points, which keeps the crossings exact.
+
+**First start lost after power-up.** In the first complete run (schematic/tt, 41 CPU minutes) ready was low at the first start and the first pair read no code. Both stagger chains put a 2.3 ns pulse on their bank 0 taps at 8.7 ns while their replica bias starts with the supply, although neither catch had fired. The logic had already raised ready at 13.2 ns, and the synchronised pulse reached its state machine at 17.2 ns and started a conversion that never had a start. The logic now waits after reset before it arms the catches and raises ready only after both taps have been low through the whole synchroniser (doc/notes/logic.md).
