@@ -16,18 +16,19 @@ Rrst rst_src rst_n 50
 Vraw raw_src 0 0
 Rraw raw_src raw 50
 
-* Bank 0 taps 40 ps after the reference edge at 42 ns (F = 0) and 9.7 ns later (F = 6),
-* held until the logic has dropped arm
-Vstart_tap start_tap_src 0 pwl(0 0 42.04n 0 42.07n {vdd} 97n {vdd} 97.03n 0)
+* Bank 0 taps 40 ps after the reference edge at 98 ns (F = 0) and 9.7 ns later (F = 6),
+* held until the logic has dropped arm. The start comes after the logic's start-up wait,
+* which raises arm at 78 ns.
+Vstart_tap start_tap_src 0 pwl(0 0 98.04n 0 98.07n {vdd} 155n {vdd} 155.03n 0)
 Rstart_tap start_tap_src start_tap 50
-Vstop_tap stop_tap_src 0 pwl(0 0 51.74n 0 51.77n {vdd} 97n {vdd} 97.03n 0)
+Vstop_tap stop_tap_src 0 pwl(0 0 107.74n 0 107.77n {vdd} 155n {vdd} 155.03n 0)
 Rstop_tap stop_tap_src stop_tap 50
 
 * Latches that decide 1 share one source for each edge and those that decide 0 sit on vss.
 * The start banks all read F = 0, the stop banks read F = 6, 7, 7 and 7.
-Vstart_one start_one_src 0 pwl(0 0 42.3n 0 42.33n {vdd})
+Vstart_one start_one_src 0 pwl(0 0 98.3n 0 98.33n {vdd})
 Rstart_one start_one_src start_one 50
-Vstop_one stop_one_src 0 pwl(0 0 52n 0 52.03n {vdd})
+Vstop_one stop_one_src 0 pwl(0 0 108n 0 108.03n {vdd})
 Rstop_one stop_one_src stop_one 50
 
 Xlogic clk_ref rst_n raw start_tap stop_tap
@@ -75,7 +76,7 @@ Cready ready vss 20f
 
 .control
 set num_threads=1
-tran 5p 135n
+tran 5p 200n
 let half = vdd_level / 2
 let last = length(time) - 1
 let code_read = 0

@@ -18,7 +18,13 @@ LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
+export SETUP_SLACK_MARGIN = 0.3
+
+# The tree builder would delay the ungated flops to match the trees behind the
+# clock gates, and so the capture flops' clock behind the taps. We skip that
+# balancing and let the repair fix the paths that leave a gated tree.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55

@@ -1,9 +1,10 @@
 """Power of the synthesised logic from its gate netlist and the kit's cell netlists.
 
-Icarus runs the netlist on the kit's functional models through a reset, eight idle periods
-and one conversion, and counts every net's toggles. ngspice gives, at the corner, the energy
-of an output transition, a clock period and the leakage of one instance of each cell type at
-its mean load, and the two together give the idle power and the energy of a conversion.
+Icarus runs the netlist on the kit's functional models through a reset and its start-up
+wait, eight idle periods and one conversion, and counts every net's toggles. ngspice gives,
+at the corner, the energy of an output transition, a clock period and the leakage of one
+instance of each cell type at its mean load, and the two together give the idle power and
+the energy of a conversion.
 """
 
 import os
@@ -44,13 +45,14 @@ LATCH_NS = 0.4
 CLEAR_NS = 0.6
 
 # Run plan, in reference periods. Windows start 0.5 ns before a rising edge.
-IDLE_FROM = 4
+# ready rises on edge 19, after the logic's start-up wait.
+IDLE_FROM = 20
 IDLE_PERIODS = 8
 CONVERSION_PERIODS = 24
 START_AFTER_EDGE_NS = 0.1
 INTERVAL_NS = 9.7
 # Rising edge, counted from the start's own edge, on which arm falls
-ARM_FALL_EDGE = 12
+ARM_FALL_EDGE = 13
 
 # The latches held an earlier conversion four slots away, which toggles
 # eight of the sixteen latches of a bank, the mean over all positions.

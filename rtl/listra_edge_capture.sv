@@ -21,23 +21,25 @@ module listra_edge_capture (
 );
 
     logic seen, rise_held;
-    logic seen_fall, fall_sync, fall_taken, fall_done;
+    logic seen_fall, fall_sync, fall_pending, fall_taken, fall_done;
     logic rise_load, fall_load;
 
     // Rising-edge flags
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            seen       <= 1'b0;
-            sync       <= 1'b0;
-            rise_held  <= 1'b0;
-            fall_taken <= 1'b0;
-            fall_done  <= 1'b0;
+            seen         <= 1'b0;
+            sync         <= 1'b0;
+            rise_held    <= 1'b0;
+            fall_pending <= 1'b0;
+            fall_taken   <= 1'b0;
+            fall_done    <= 1'b0;
         end else begin
-            seen       <= tap;
-            sync       <= seen;
-            rise_held  <= sync;
-            fall_taken <= fall_sync;
-            fall_done  <= fall_taken;
+            seen         <= tap;
+            sync         <= seen;
+            rise_held    <= sync;
+            fall_pending <= seen_fall | fall_sync;
+            fall_taken   <= fall_sync;
+            fall_done    <= fall_taken;
         end
     end
 
@@ -53,13 +55,13 @@ module listra_edge_capture (
     end
 
     // Only rising-edge flops drive the loads and clear, which keeps the
-    // falling-edge flops off any half-period path with logic. A tap cannot rise
-    // while the catch is cleared, so once rise_held and fall_done are low the
-    // falling-edge flags are low too.
+    // falling-edge flops off any half-period path with logic. At power-up the
+    // stagger chains can pulse a tap while the catch is cleared, so clear also
+    // waits for fall_pending, the rising-edge copy of the falling-edge flags.
     assign rise_load = sync & ~rise_held;
     assign fall_load = fall_taken & ~fall_done;
     assign load      = rise_load | fall_load;
-    assign clear     = ~(seen | sync | rise_held | fall_taken | fall_done);
+    assign clear     = ~(seen | sync | rise_held | fall_pending | fall_taken | fall_done);
 
     // Count registers
     always_ff @(posedge load_clock or negedge rst_n) begin

@@ -7,7 +7,8 @@
 // done (or overflow, when the interval does not fit in 14 bits, about 255 periods) is asserted
 // together with ready, so a start sent right after done or ready is timed. done and code hold
 // until the next start is seen, and with raw high code carries the bank 0 fine codes of the
-// start (bits 3:0) and the stop (bits 7:4) for the production histogram.
+// start (bits 3:0) and the stop (bits 7:4) for the production histogram. After reset, arm
+// stays low for a start-up wait of 16 periods and until both taps have read low twice in a row.
 `timescale 1ns / 1ps
 
 module listra_logic (
@@ -29,6 +30,7 @@ module listra_logic (
     localparam logic [8:0] PeriodLimit = 9'd260;
 
     typedef enum logic [3:0] {
+        STARTUP,
         CLEAR,
         SETTLE,
         IDLE,
@@ -38,17 +40,19 @@ module listra_logic (
         DIFFERENCE,
         ERROR,
         INTERVAL,
+        CARRY,
         RESULT
     } state_t;
 
     state_t state;
-    logic       wait_count;
+    logic       wait_count, quiet, startup_over;
     logic [8:0] periods;
     logic [7:0] count;
     logic       timed_out, busy;
 
     logic       start_sync, stop_sync, start_clear, stop_clear, start_load, stop_load;
     logic [7:0] start_rise, start_fall, stop_rise, stop_fall;
+    logic [7:0] start_fall_less, stop_fall_less;
     logic       capture_enable, capture_clock, timer_clock;
     logic       fine_clock, difference_clock, result_clock;
 
@@ -65,8 +69,8 @@ module listra_logic (
     logic signed [7:0] fine_pair [2];
     logic signed [7:0] fine_difference;
     logic signed [2:0] wraps;
-    logic signed [15:0] partial;
-    logic signed [2:0] excess;
+    logic signed [11:0] partial;
+    logic signed [16:0] interval;
 
     logic result_done, result_overflow, in_range;
 
@@ -75,6 +79,9 @@ module listra_logic (
         if (!rst_n) count <= 8'd0;
         else count <= count + 8'd1;
     end
+
+    // The period counter also times the start-up wait of 16 periods
+    assign startup_over = |count[7:4];
 
     // Tap captures
     listra_edge_capture start_capture (
@@ -132,12 +139,14 @@ module listra_logic (
 
     // Coarse count of an edge. Fine codes 0 to 3 lie near the rising edge of
     // clk_ref and 12 to 15 just before it, so these take the falling capture,
-    // which reads one period more for 12 to 15.
+    // which reads one period more for 12 to 15. The falling capture less one
+    // is formed a stage ahead, since the decrement and the choice together
+    // miss the period at the slow corner.
     function automatic logic [7:0] coarse_count(input logic [3:0] fine0, input logic [7:0] rise,
-                                                input logic [7:0] fall);
+                                                input logic [7:0] fall, input logic [7:0] fall_less);
         case (fine0[3:2])
             2'b00:   return fall;
-            2'b11:   return fall - 8'd1;
+            2'b11:   return fall_less;
             default: return rise;
         endcase
     endfunction
@@ -158,19 +167,23 @@ module listra_logic (
     // bank.
     always_ff @(posedge fine_clock or negedge rst_n) begin
         if (!rst_n) begin
-            start_base   <= 4'd0;
-            stop_base    <= 4'd0;
-            start_coarse <= 8'd0;
-            stop_coarse  <= 8'd0;
+            start_base      <= 4'd0;
+            stop_base       <= 4'd0;
+            start_fall_less <= 8'd0;
+            stop_fall_less  <= 8'd0;
+            start_coarse    <= 8'd0;
+            stop_coarse     <= 8'd0;
             for (int bank = 1; bank < 4; bank++) begin
                 start_step[bank] <= 4'd0;
                 stop_step[bank]  <= 4'd0;
             end
         end else begin
-            start_base   <= start_decoded[0];
-            stop_base    <= stop_decoded[0];
-            start_coarse <= coarse_count(start_base, start_rise, start_fall);
-            stop_coarse  <= coarse_count(stop_base, stop_rise, stop_fall);
+            start_base      <= start_decoded[0];
+            stop_base       <= stop_decoded[0];
+            start_fall_less <= start_fall - 8'd1;
+            stop_fall_less  <= stop_fall - 8'd1;
+            start_coarse    <= coarse_count(start_base, start_rise, start_fall, start_fall_less);
+            stop_coarse     <= coarse_count(stop_base, stop_rise, stop_fall, stop_fall_less);
             for (int bank = 1; bank < 4; bank++) begin
                 start_step[bank] <= start_decoded[bank] - start_decoded[0];
                 stop_step[bank]  <= stop_decoded[bank] - stop_decoded[0];
@@ -204,25 +217,29 @@ module listra_logic (
         end
     end
 
-    // The interval is 16384 wraps + partial, where partial = 64 wrapped +
-    // fine_difference. It fits the code when the 16384s of both add to zero.
-    assign excess   = wraps + $signed({partial[15], partial[15:14]});
-    assign in_range = excess == 3'sd0;
+    // The interval is 16384 wraps + 64 wrapped + fine_difference, and it fits
+    // the code when its bits above 13 are zero. It takes two periods, since the
+    // whole addition misses the period at the slow corner. partial adds the
+    // fine difference to the low four bits of wrapped, and interval then adds
+    // wraps and the high four bits.
+    assign in_range = interval[16:14] == 3'b000;
 
     always_ff @(posedge result_clock or negedge rst_n) begin
         if (!rst_n) begin
-            wraps   <= 3'sd0;
-            partial <= 16'sd0;
-            code    <= 14'd0;
+            wraps    <= 3'sd0;
+            partial  <= 12'sd0;
+            interval <= 17'sd0;
+            code     <= 14'd0;
         end else begin
-            wraps   <= $signed({2'b00, periods[8]}) + $signed({2'b00, error[8]})
-                     - $signed({2'b00, error[7]});
-            partial <= $signed({2'b00, wrapped, 6'b000000}) + fine_difference;
+            wraps    <= $signed({2'b00, periods[8]}) + $signed({2'b00, error[8]})
+                      - $signed({2'b00, error[7]});
+            partial  <= $signed({2'b00, wrapped[3:0], 6'b000000}) + fine_difference;
+            interval <= $signed({wraps, wrapped[7:4], 10'b0000000000}) + partial;
             if (state == RESULT) begin
                 if (timed_out) code <= 14'h3fff;
                 else if (raw) code <= {6'd0, stop_base, start_base};
                 else if (!in_range) code <= 14'h3fff;
-                else code <= partial[13:0];
+                else code <= interval[13:0];
             end
         end
     end
@@ -230,8 +247,9 @@ module listra_logic (
     // Control
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state           <= CLEAR;
+            state           <= STARTUP;
             wait_count      <= 1'b0;
+            quiet           <= 1'b0;
             busy            <= 1'b0;
             timed_out       <= 1'b0;
             arm             <= 1'b0;
@@ -241,7 +259,20 @@ module listra_logic (
             result_done     <= 1'b0;
             result_overflow <= 1'b0;
         end else begin
+            quiet <= start_clear & stop_clear;
+
             case (state)
+                // The stagger chains can pulse both taps while the supply
+                // settles, even with arm low. Arm only after the start-up wait
+                // and once both captures have read clear on two edges in a row.
+                STARTUP: begin
+                    if (startup_over && quiet && start_clear && stop_clear) begin
+                        arm        <= 1'b1;
+                        wait_count <= 1'b0;
+                        state      <= SETTLE;
+                    end
+                end
+
                 CLEAR: begin
                     if (start_clear && stop_clear) begin
                         arm        <= 1'b1;
@@ -295,7 +326,8 @@ module listra_logic (
                 SELECT:     state <= DIFFERENCE;
                 DIFFERENCE: state <= ERROR;
                 ERROR:      state <= INTERVAL;
-                INTERVAL:   state <= RESULT;
+                INTERVAL:   state <= CARRY;
+                CARRY:      state <= RESULT;
 
                 RESULT: begin
                     if (timed_out) begin

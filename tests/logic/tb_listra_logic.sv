@@ -19,6 +19,7 @@ module tb_listra_logic;
     int  done_count = 0;
     int  overflow_count = 0;
     real done_at = 0.0;
+    real released_at = 0.0;
     real positions [20];
 
     always @(posedge done) begin
@@ -45,6 +46,16 @@ module tb_listra_logic;
 
     always @(code) begin
         if (done === 1'b1) fail("code changed while done was high");
+    end
+
+    // ready falls only for a start or a reset
+    always @(negedge ready) begin
+        if (rst_n === 1'b1 && !front.start_taken) fail("ready fell with no start");
+    end
+
+    // Start-up wait of 16 periods after reset
+    always @(posedge arm or posedge ready) begin
+        if ($realtime - released_at < 16.0 * front.period_ps) fail("arm or ready rose within the start-up wait");
     end
 
     // Input time that puts bank 0's instant at position_ps after ph0 edge index
@@ -146,6 +157,7 @@ module tb_listra_logic;
         positions[19] = 2050.0;
 
         #10000 rst_n = 1'b1;
+        released_at = $realtime;
 
         // Start right after ready
         wait (ready === 1'b1);
@@ -203,6 +215,29 @@ module tb_listra_logic;
         front.duty = 0.55;
         front.skew_ps = -300.0;
         sweep("uneven, duty 55%");
+
+        // Power-up. The stagger chains pulse both taps while the supply settles,
+        // 3.7 ns after the reset's release for 2.3 ns, with arm still low.
+        for (int offset = 0; offset < 16; offset++) begin
+            rst_n = 1'b0;
+            #20000;
+            @(posedge clk_ref);
+            #(250.0 * offset);
+            rst_n = 1'b1;
+            released_at = $realtime;
+            #3700;
+            force start_tap = 1'b1;
+            force stop_tap  = 1'b1;
+            #2300;
+            release start_tap;
+            release stop_tap;
+            for (int cycle = 0; cycle < 400 && ready !== 1'b1; cycle++) @(posedge clk_ref);
+            #1;
+            if (ready !== 1'b1) fail("no ready after power-up");
+            index = next_edge();
+            convert(edge_time(index, 40.0), edge_time(index, 40.0) + 9700.0,
+                    $sformatf("power-up, reset released %0.0f ps after clk_ref", 250.0 * offset));
+        end
 
         $display("result conversions %0d", conversions);
         $display("result failures %0d", failures);

@@ -11,7 +11,9 @@ The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, pla
 | FAST_LIB_FILES | ff_n40C_1v95 | fastest, for hold |
 | SYNTH_ARGS | -noabc | keeps the adders from becoming ripple chains |
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
-| HOLD_SLACK_MARGIN | 0.1 ns | hold margin at the fast corner |
+| HOLD_SLACK_MARGIN | 0.2 ns | hold margin at the fast corner, since routing takes back about 0.1 ns |
+| SETUP_SLACK_MARGIN | 0.3 ns | setup margin at the slow corner, so that the routed layout keeps 0.2 ns |
+| CTS_ARGS | -sink_clustering_enable -repair_clock_nets -no_insertion_delay | the stock arguments, without the balancing of the gated trees (see Capture skew) |
 | CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.55 | a small block with room for repair |
 
 ## Constraints
@@ -29,26 +31,32 @@ flow/constraint.sdc sets clk_ref at 4 ns with 0.1 ns of uncertainty and a 5% der
 
 The dual-edge capture picks the capture that lies at least a quarter period from the tap, so it tolerates up to 1 ns between clk_ref and the tap at the capture flip-flops. The routed clock tree adds latency that the tap does not see. report.tcl therefore lifts the false path, gives the taps zero input delay and, for every endpoint that the taps reach at each corner, takes the capture clock's network delay less the tap's data arrival. The bench prints the worst magnitude as capture_skew_ns, which a row should hold below 0.8 ns (1 ns less a 0.2 ns margin).
 
+The tree builder balances each tree behind a clock gate against the ungated flip-flops by adding delay buffers ahead of the latter, and the capture flip-flops are among them. With five gates this delayed the capture flip-flops by about 0.85 ns at the slow corner. -delay_buffer_derate 0 did not change the tree (tried on the placed layout), so we pass -no_insertion_delay, which skips the balancing. The ungated flip-flops then see clk_ref about 0.85 ns before the gated ones at the slow corner and about 0.34 ns before at the fast corner. Paths from a gated tree to an ungated flip-flop lose that much and the repair after the tree is built fixes them, and paths the other way gain it for setup and need hold buffers.
+
 ## Results
 
 Run `signoff sim build/dev/flow.toml flow --corner tt`, which runs `python3 -m listra.flow` once. Without --corner, signoff starts the bench once for each of the five corners of the configuration at the same time, each on two threads, even though the bench names no_corners. The flow does not depend on the corner, so we run it at tt only.
 
-Routed layout with OpenRCX parasitics, on the RTL with the pipeline and the clock gates. The whole bench ran end to end in 6 minutes 48 seconds (11 CPU minutes), report step included.
+Routed layout with OpenRCX parasitics, on the RTL with the start-up wait, the last addition split over two periods and the falling capture less one formed a stage ahead, with the settings above. `signoff sim build/dev/flow.toml flow --corner tt` gave these figures in 6 minutes 10 seconds (10 CPU minutes), and `python3 -m listra.flow` run on its own in a scratch folder gave the same.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | -0.010 (slow), 1.51 at fast |
-| hold_slack_ns | 0.096 (fast), 0.198 at slow |
+| setup_slack_ns | 0.375 (slow), 1.27 at fast |
+| hold_slack_ns | 0.007 (fast), 0.149 at slow |
 | route_violations | 0 |
 | antenna_violations | 0 |
-| capture_skew_ns | 1.01 (slow, seen_fall), 0.83 at seen |
+| capture_skew_ns | 0.15 (slow, seen_fall), 0.09 at seen |
 
-The setup and capture skew rows fail. The worst setup path after clock-tree synthesis was the 10-bit addition into partial (64 W plus the fine difference), 3.0 ns of logic between two gated clock trees. The capture skew fails because the tree builder balances the gated trees against the ungated flip-flops. Each gated tree starts behind a clock gate, so the builder adds delay buffers ahead of the ungated tree, and the capture flip-flops now see clk_ref 0.83 ns (rising) and 1.01 ns (falling) after their tap at the slow corner, against 0.24 ns before. At the fast corner the difference is 0.31 to 0.41 ns.
+At the fast corner the capture skew is 0.03 ns (seen) and 0.09 ns (seen_fall). Every row passes, but hold has little margin. The repair after the tree is built reached 0.107 ns against its 0.2 ns target, at the count registers of the stop capture. Their load enables come from ungated flip-flops, whose clock leads the capture registers' gated clock by about 0.34 ns at the fast corner, and routing took the slack down to 0.007 ns.
 
-An earlier run of the same bench, with a single gate for 189 flip-flops, gave a capture skew of 1.23 ns, and splitting the gates brought it to 1.01 ns. We have not yet found the change that brings it below 0.8 ns. The candidates are fewer gated flip-flops behind each gate, so that no buffer sits behind a gate, or keeping the capture flip-flops off the balanced tree.
+The same bench before these changes, with the balanced tree and HOLD_SLACK_MARGIN at 0.1 ns, gave a setup slack of -0.010 ns, a hold slack of 0.096 ns and a capture skew of 1.01 ns (0.83 ns at seen). An earlier run with a single gate for 189 flip-flops had given a capture skew of 1.23 ns. Two intermediate runs of the flow on its own tell the changes apart. The split addition alone, on the balanced tree, gave 0.073 ns of setup slack with the capture skew unchanged at 1.01 ns, and the worst path ran from wraps through the old range check into code. With the range check reduced to the top bits of the interval and -no_insertion_delay, the capture skew fell to 0.15 ns and the setup slack was 0.137 ns, limited by the decrement of the falling capture in SELECT.
 
 ## Design failure met
 
 Before the pipeline, at the slow corner the flow reported a worst setup slack of -6.16 ns (routed, -6.55 ns after clock-tree synthesis). The failing path ran from stop_capture.fall_count through the coarse-count mux, the wrapped difference, coarse_error and the addition into coarse, about 8.2 ns of logic in one period, and it was launched on the falling edge, so it had half a period. The counts were frozen several periods before the SUM state read them, but start_fine[0], which selected the capture in the coarse-count mux, was loaded only one period before SUM, so the path was a true single-period path and no multicycle exception applied.
 
 We fixed it in the RTL. The count registers now load on the rising edge from a gated clock, so no path with logic starts at a falling-edge flip-flop. Only a direct flip-flop to flip-flop crossing of the falling flag has half a period. The arithmetic is a pipeline with one addition a stage (doc/notes/logic.md), and the coarse count needs no 10-bit addition. A single 8-bit addition with its flip-flops takes about 3.5 ns of the 4 ns period at ss_100C_1v60 with the derate, so the stages have little slack to spare.
+
+After the five clock gates went in, the bench gave a setup slack of -0.010 ns and a capture skew of 1.01 ns. The worst setup path after the tree was built was the 10-bit addition into partial, 64 W plus the fine difference, with about 3.0 ns of logic between two gated trees. The capture skew came from the tree builder, which delayed the ungated flip-flops, the capture ones among them, to match the trees behind the gates.
+
+We fixed the setup in the RTL. The addition now takes two periods, the range check reads the top three bits of the result instead of adding the multiple of 256 periods in RESULT, and the falling capture less one is formed a stage before SELECT. We fixed the capture skew in the flow settings by skipping the balancing (-no_insertion_delay), with a setup margin of 0.3 ns in the repair for the paths that leave a gated tree.
