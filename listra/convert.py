@@ -23,12 +23,15 @@ class BenchError(RuntimeError):
     pass
 
 
-def schedule(pairs=PAIRS_NS, settle_ns=SETTLE_NS, gap_ns=GAP_NS, period_ns=PERIOD_NS):
-    """Start and stop times (ns) for each pair, each start at its phase after a reference edge."""
+def schedule(pairs=PAIRS_NS, settle_ns=SETTLE_NS, gap_ns=GAP_NS, period_ns=PERIOD_NS, first_edge_ns=0.0):
+    """Start and stop times (ns) for each pair, each start at its phase after a reference edge.
+
+    Reference edges cross half supply at first_edge_ns + k periods.
+    """
     times = []
     now = settle_ns
     for length, phase in pairs:
-        edge = np.ceil(now / period_ns) * period_ns
+        edge = first_edge_ns + np.ceil((now - first_edge_ns) / period_ns) * period_ns
         start = edge + phase
         times.append((start, start + length))
         now = start + length + gap_ns
@@ -163,7 +166,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDDA"])
     level = vdd / 2
-    times = schedule()
+    times = schedule(first_edge_ns=REF_DELAY_NS + EDGE_NS / 2)
     stop_ns = times[-1][1] + GAP_NS
 
     logic = (root / "circuits" / "listra_logic.spice").read_text().replace("$ROOT", str(root))

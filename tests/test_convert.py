@@ -107,3 +107,10 @@ def test_pwl_edges_rise_at_the_given_times():
     values = points[1::2]
     assert times == pytest.approx([0, 9.975, 10.025, 11.975, 12.025])
     assert values == ["0", "0", "1", "1", "0"]
+
+
+def test_schedule_follows_the_reference_edges():
+    times = convert.schedule(first_edge_ns=1.025)
+    for (start, _), (_, phase) in zip(times, convert.PAIRS_NS):
+        assert (start - 1.025) % convert.PERIOD_NS == pytest.approx(phase)
+    assert times[0][0] >= convert.SETTLE_NS
