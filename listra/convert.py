@@ -111,7 +111,7 @@ SIGNALS = {
     "start": "v(start)", "stop": "v(stop)", "done": "v(done)", "ready": "v(ready)",
     "vctrl": "v(xtop.vctrl)", "idda": "i(vdda)",
     "ph0p": "v(xtop.bph0p)", "ph0n": "v(xtop.bph0n)",
-    "ph16p": "v(xtop.xdll.bph16p)", "ph16n": "v(xtop.xdll.bph16n)",
+    "ph16p": "v(xtop.bph16p)", "ph16n": "v(xtop.bph16n)",
     **{f"code{k}": f"v(code{k})" for k in range(CODE_BITS)},
 }
 

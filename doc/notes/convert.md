@@ -9,3 +9,7 @@ The convert bench (`python3 -m listra.convert`) simulates the top level, circuit
 **Print step.** A 10 ps print step limits ngspice's own step to 10 ps, and 20 ns of the whole macro took 3 CPU minutes (schematic/tt). With a 50 ps print step the phase edges still set the internal step, and the waveforms are written at the simulator's own time points, which keeps the crossings exact.
 
 **First start lost after power-up.** In the first complete run (schematic/tt, 41 CPU minutes) ready was low at the first start and the first pair read no code. Both stagger chains put a 2.3 ns pulse on their bank 0 taps at 8.7 ns while their replica bias starts with the supply, although neither catch had fired. The logic had already raised ready at 13.2 ns, and the synchronised pulse reached its state machine at 17.2 ns and started a conversion that never had a start. The logic now waits after reset before it arms the catches and raises ready only after both taps have been low through the whole synchroniser (doc/notes/logic.md).
+
+**Runs killed for memory.** Each kit transistor is a subcircuit whose model is built for its own width, so ngspice holds about 0.8 MB a transistor: 3.4 GB for the whole macro and 3.0 GB for the DLL with its banks. With eight such runs side by side on a 24 GB machine the kernel killed a convert run after 26 CPU minutes. `make signoff` now runs signoff with at most six simulations at once (`-j 6`).
+
+**Start phases.** The bench's reference crosses half supply at 1.025 ns plus whole periods, and the first schedule counted start phases from 0 ns. The 4.1 ns pair then started 0.95 ns before a reference edge instead of 50 ps after it. The schedule now counts from the reference's own edges, and a test holds it there.
