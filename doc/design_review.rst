@@ -139,10 +139,11 @@ part is listed in ``signoff/pending``.
        after ph0 edge n (F = 4), the rising capture reads n - 1 and the code is
        64 steps off with done asserted. No row bounds clock arrival against the
        tap.
-     - The flow script must check clock arrival less tap arrival at both
-       capture flip-flops at the slow and fast corners, add the analog skew,
-       and fail above 1 ns less a margin.
-     - Flow (pending).
+     - The flow script reports clock arrival less tap arrival at the capture
+       flip-flops at the slow and fast corners, and a row holds it below
+       0.8 ns (1 ns less a 0.2 ns margin). The clock-tree step no longer
+       delays the ungated flip-flops to match the gated trees.
+     - ``capture_skew`` (flow bench), 0.15 ns at the slow corner.
    * - S2
      - high
      - 64 intervals spaced by T/64 (62.5 ps) land on the output grid, so an

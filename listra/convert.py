@@ -161,27 +161,9 @@ def logic_power(folder):
     return figures["logic_power_mw"]
 
 
-def main():
-    root = Path.cwd()
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDDA"])
+def report(t, run, times, vdd):
+    """Print each pair beside its code and the bench's figures; return the vdda power (W)."""
     level = vdd / 2
-    times = schedule(first_edge_ns=REF_DELAY_NS + EDGE_NS / 2)
-    stop_ns = times[-1][1] + GAP_NS
-
-    logic = (root / "circuits" / "listra_logic.spice").read_text().replace("$ROOT", str(root))
-    (workdir / "listra_logic.spice").write_text(logic)
-    deck = fill_deck((root / "benches" / "convert.sp").read_text(), {
-        "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "ROOT": root, "LOGIC": workdir / "listra_logic.spice",
-        "RAMP_NS": RAMP_NS, "REF_DELAY_NS": REF_DELAY_NS,
-        "START_PWL": pwl_for([start for start, _ in times]),
-        "STOP_PWL": pwl_for([stop for _, stop in times]),
-        "STOP_NS": f"{stop_ns:.1f}", "SAVE": " ".join(SIGNALS.values()), "OUTPUT": "convert.txt"})
-    (workdir / "convert.sp").write_text(deck)
-    run_ngspice(workdir / "convert.sp", workdir)
-    t, run = wave.read_wrdata(workdir / "convert.txt", list(SIGNALS))
-
     start_edges = wave.crossings(t, run["start"], level, "rise")
     stop_edges = wave.crossings(t, run["stop"], level, "rise")
     if len(start_edges) != len(times) or len(stop_edges) != len(times):
@@ -220,9 +202,34 @@ def main():
     quiet = (start_edges[0] - 30e-9, start_edges[0] - 2e-9)
     busy = (start_edges[0] - 2e-9, t[-1])
     power, idle = conversion_power(t, -run["idda"], vdd, quiet, busy, len(times))
+    print(f"power_vdda_idle_mw = {idle * 1e3:.4f}")
+    return power
+
+
+def main():
+    root = Path.cwd()
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDDA"])
+    times = schedule(first_edge_ns=REF_DELAY_NS + EDGE_NS / 2)
+    stop_ns = times[-1][1] + GAP_NS
+
+    logic = (root / "circuits" / "listra_logic.spice").read_text().replace("$ROOT", str(root))
+    (workdir / "listra_logic.spice").write_text(logic)
+    deck = fill_deck((root / "benches" / "convert.sp").read_text(), {
+        "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT": root, "LOGIC": workdir / "listra_logic.spice",
+        "RAMP_NS": RAMP_NS, "REF_DELAY_NS": REF_DELAY_NS,
+        "START_PWL": pwl_for([start for start, _ in times]),
+        "STOP_PWL": pwl_for([stop for _, stop in times]),
+        "STOP_NS": f"{stop_ns:.1f}", "SAVE": " ".join(SIGNALS.values()), "OUTPUT": "convert.txt"})
+    (workdir / "convert.sp").write_text(deck)
+    run_ngspice(workdir / "convert.sp", workdir)
+    t, run = wave.read_wrdata(workdir / "convert.txt", list(SIGNALS))
+
+    power = report(t, run, times, vdd)
+    logic = logic_power(workdir / "logic_power")
     logic = logic_power(workdir / "logic_power")
     print(f"power_vdda_mw = {power * 1e3:.4f}")
-    print(f"power_vdda_idle_mw = {idle * 1e3:.4f}")
     print(f"power_logic_mw = {logic:.4f}")
     print(f"power_mw = {power * 1e3 + logic:.4f}")
 

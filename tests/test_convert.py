@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from listra import convert
+from listra import convert, wave
 
 
 def test_schedule_keeps_phases_and_order():
@@ -114,3 +114,62 @@ def test_schedule_follows_the_reference_edges():
     for (start, _), (_, phase) in zip(times, convert.PAIRS_NS):
         assert (start - 1.025) % convert.PERIOD_NS == pytest.approx(phase)
     assert times[0][0] >= convert.SETTLE_NS
+
+
+def synthetic_run(codes, ready_high=True, phase_ps=5.0):
+    """A run of the four pairs with ideal edges and the given codes on done."""
+    times = convert.schedule(first_edge_ns=1.025)
+    t = np.arange(0, (times[-1][1] + convert.GAP_NS) * 1e-9, 5e-12)
+    high = 1.8
+
+    def pulses(edges_ns, width_ns):
+        v = np.zeros_like(t)
+        for edge in edges_ns:
+            v[(t >= edge * 1e-9) & (t < (edge + width_ns) * 1e-9)] = high
+        return v
+
+    run = {"start": pulses([start for start, _ in times], 2.0), "stop": pulses([stop for _, stop in times], 2.0)}
+    done = np.zeros_like(t)
+    bits = [np.zeros_like(t) for _ in range(convert.CODE_BITS)]
+    for index, ((start, stop), code) in enumerate(zip(times, codes)):
+        finish = times[index + 1][0] if index + 1 < len(times) else t[-1] * 1e9 + 1
+        window = (t >= (stop + 60) * 1e-9) & (t < finish * 1e-9)
+        done[window] = high
+        for bit in range(convert.CODE_BITS):
+            bits[bit][window] = high * ((code >> bit) & 1)
+    run["done"] = done
+    run["ready"] = np.full_like(t, high if ready_high else 0.0)
+    run["vctrl"] = np.full_like(t, 0.87)
+    run["idda"] = np.full_like(t, -1e-3)
+    reference = [1.025 + 4 * k for k in range(int(t[-1] * 1e9 / 4) + 1)]
+    run["ph0p"] = pulses(reference, 2.0)
+    run["ph0n"] = high - run["ph0p"]
+    run["ph16p"] = pulses([edge + phase_ps * 1e-3 for edge in reference], 2.0)
+    run["ph16n"] = high - run["ph16p"]
+    for k in range(convert.CODE_BITS):
+        run[f"code{k}"] = bits[k]
+    return t, run, times
+
+
+def test_report_of_a_whole_run(capsys):
+    ideal = [round(length / 0.0625) for length, _ in convert.PAIRS_NS]
+    t, run, times = synthetic_run(ideal)
+    power = convert.report(t, run, times, 1.8)
+    figures = wave.parse_figures(capsys.readouterr().out)
+    assert [figures[f"pair{k}_code"] for k in range(1, 5)] == ideal
+    assert figures["raw_error_ps"] < 32
+    assert figures["conversion_phase_error_ps"] == pytest.approx(5.0, abs=6)
+    assert power == pytest.approx(1.8e-3, rel=1e-3)
+
+
+def test_report_fails_when_ready_is_low():
+    t, run, times = synthetic_run([66, 155, 245, 398], ready_high=False)
+    with pytest.raises(convert.BenchError):
+        convert.report(t, run, times, 1.8)
+
+
+def test_report_fails_on_a_missing_done():
+    t, run, times = synthetic_run([66, 155, 245, 398])
+    run["done"][t > times[2][1] * 1e-9] = 0.0
+    with pytest.raises(convert.BenchError):
+        convert.report(t, run, times, 1.8)
