@@ -51,6 +51,7 @@ The whole macro converts the four test pairs at every corner, with every analog 
 | tt | 65 | 155 | 245 | 398 | 37.5 ps | 28.1 ps | 3.13 mW |
 | ss_cold | 65 | 154 | 244 | 397 | 87.5 ps | 25.0 ps | 2.93 mW |
 | ss_hot | 65 | 154 | 244 | 398 | 75.0 ps | 28.1 ps | 2.99 mW |
+| ff_cold | 65 | 154 | 245 | 399 | 75.0 ps | 59.4 ps | 3.59 mW |
 | ff_hot | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | 3.82 mW |
 
 Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (0.445 mW at tt). At ss_cold and ss_hot the loop has not locked yet when the first pair starts at 181 ns, which is why those corners read the 4.1 ns pair short.
