@@ -10,7 +10,8 @@
 * supplies through package resistance, ramped from zero
 Vdda vdda_pin 0 pwl(0 0 @RAMP_NS@n {vdda})
 Rdda vdda_pin vdda 0.5
-Vccd vccd_pin 0 pwl(0 0 @RAMP_NS@n {vdda})
+* vccd at the corner's supply vdd; vdda is the same value, set by the corner's params
+Vccd vccd_pin 0 pwl(0 0 @RAMP_NS@n {vdd})
 Rccd vccd_pin vccd 0.5
 
 * reference and edges through 50 ohm

@@ -3,7 +3,8 @@ LISTRA pump dump buffer, loop gain with the pump as load
 
 .param vlock = 0.95
 
-Vdd vdda 0 {vdda}
+* vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
+Vdd vdda 0 {vdd}
 
 * vctrl held at its locked value, ac stimulus
 Vctrl vctrl 0 dc {vlock} ac 1

@@ -1,7 +1,8 @@
 LISTRA edge catch: start and stop order, shortest pair
 
 * supply and control voltage
-Vdda vdda 0 {vdda}
+* vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
+Vdda vdda 0 {vdd}
 Vctrl vctrl_source 0 0.9
 Rctrl vctrl_source vctrl 1k
 Cctrl vctrl 0 1p

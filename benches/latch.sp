@@ -4,7 +4,8 @@ LISTRA latch bank: decisions, clock to q, offset and input capacitance
 .param vcm = {vdda/2}
 
 * supplies
-Vdda vdda 0 {vdda}
+* vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
+Vdda vdda 0 {vdd}
 
 * clock through 50 ohm, 40 ps edges
 Vclk clksrc 0 pulse(0 {vdda} 1n 40p 40p 960p 2n)

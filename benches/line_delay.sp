@@ -7,7 +7,8 @@ LISTRA element delay against vctrl, for sizing
 Vctrl vctrl_src 0 {vdda}
 Rctrl vctrl_src vctrl 1
 
-Vdd vdda 0 {vdda}
+* vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
+Vdd vdda 0 {vdd}
 
 * reference through 50 ohm, 50 ps edges
 Vref ref_src 0 pulse(0 {vdda} 1n 50p 50p 1.95n 4n)

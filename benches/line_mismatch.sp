@@ -6,7 +6,8 @@ LISTRA DLL started near lock, slot INL under mismatch
 * vctrl at lock in the tt lock run
 .param vstart = 0.874
 
-Vdd vdda 0 {vdda}
+* vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
+Vdd vdda 0 {vdd}
 
 * reference through 50 ohm, 50 ps edges
 Vref ref_src 0 pulse(0 {vdda} 1n 50p 50p 1.95n 4n)
@@ -65,7 +66,9 @@ Xbank7 clk7
 * start near lock with the start-up already released
 .ic v(vctrl)={vstart} v(xdll.xbias.timer)={vdda}
 
-.save v(vdda) v(vctrl) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.up) v(xdll.dn) v(xdll.hold)
+* up and dn are taken at the PFD's flip-flop outputs, where its reset delay acts;
+* the switch drivers after them are skewed on purpose (doc/notes/listra_pfd.md)
+.save v(vdda) v(vctrl) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.xpfd.upq) v(xdll.xpfd.dnq) v(xdll.hold)
 .save v(bph0p) v(bph0n) v(bph1p) v(bph1n) v(bph2p) v(bph2n) v(bph3p) v(bph3n) v(bph4p) v(bph4n) v(bph5p) v(bph5n) v(bph6p) v(bph6n) v(bph7p) v(bph7n) v(bph8p) v(bph8n) v(bph9p) v(bph9n) v(bph10p) v(bph10n) v(bph11p) v(bph11n) v(bph12p) v(bph12n) v(bph13p) v(bph13n) v(bph14p) v(bph14n) v(bph15p) v(bph15n)
 .option klu
 
@@ -73,7 +76,7 @@ Xbank7 clk7
 set num_threads=1
 tran 50p 120n
 * the fire column is the supply, unused by the mismatch measurement
-wrdata lock_loop.txt v(vdda) v(vctrl) v(vdda) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.up) v(xdll.dn) v(xdll.hold)
+wrdata lock_loop.txt v(vdda) v(vctrl) v(vdda) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.xpfd.upq) v(xdll.xpfd.dnq) v(xdll.hold)
 wrdata lock_phases.txt v(bph0p) v(bph0n) v(bph1p) v(bph1n) v(bph2p) v(bph2n) v(bph3p) v(bph3n) v(bph4p) v(bph4n) v(bph5p) v(bph5n) v(bph6p) v(bph6n) v(bph7p) v(bph7n) v(bph8p) v(bph8n) v(bph9p) v(bph9n) v(bph10p) v(bph10n) v(bph11p) v(bph11n) v(bph12p) v(bph12n) v(bph13p) v(bph13n) v(bph14p) v(bph14n) v(bph15p) v(bph15n)
 echo line waveforms written
 .endc

@@ -3,11 +3,14 @@ LISTRA DLL lock from power-up, every latch input as load
 .include "$ROOT/circuits/listra_bank.spice"
 .include "$ROOT/benches/trim_held.spice"
 
-* banks fire once the loop has settled (lock near 185 ns at tt)
-.param tfire = 205n
+* banks fire once the loop has settled: lock near 140 ns at tt and 210 ns at
+* ss_cold and ss_hot (DLL alone with lumped bank load, schematic), so 300 ns
+* leaves about twenty settled periods at every corner
+.param tfire = 300n
 
 * supply ramp
-Vdd vdda 0 pwl(0 0 10n {vdda})
+* vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
+Vdd vdda 0 pwl(0 0 10n {vdd})
 
 * reference through 50 ohm, 50 ps edges
 Vref ref_src 0 pulse(0 {vdda} 1n 50p 50p 1.95n 4n)
@@ -64,7 +67,9 @@ Xbank7 clk7
 + bph0p bph0n bph1p bph1n bph2p bph2n bph3p bph3n bph4p bph4n bph5p bph5n bph6p bph6n bph7p bph7n bph8p bph8n bph9p bph9n bph10p bph10n bph11p bph11n bph12p bph12n bph13p bph13n bph14p bph14n bph15p bph15n bph16p bph16n
 + q7_0 q7_1 q7_2 q7_3 q7_4 q7_5 q7_6 q7_7 q7_8 q7_9 q7_10 q7_11 q7_12 q7_13 q7_14 q7_15 vdda 0 listra_bank
 
-.save v(vdda) v(vctrl) v(clk0) v(bph16p) v(bph16n) v(xdll.ph16p) v(xdll.up) v(xdll.dn) v(xdll.hold)
+* up and dn are taken at the PFD's flip-flop outputs, where its reset delay acts;
+* the switch drivers after them are skewed on purpose (doc/notes/listra_pfd.md)
+.save v(vdda) v(vctrl) v(clk0) v(bph16p) v(bph16n) v(xdll.ph16p) v(xdll.xpfd.upq) v(xdll.xpfd.dnq) v(xdll.hold)
 .save v(bph0p) v(bph0n) v(bph1p) v(bph1n) v(bph2p) v(bph2n) v(bph3p) v(bph3n) v(bph4p) v(bph4n) v(bph5p) v(bph5n) v(bph6p) v(bph6n) v(bph7p) v(bph7n) v(bph8p) v(bph8n) v(bph9p) v(bph9n) v(bph10p) v(bph10n) v(bph11p) v(bph11n) v(bph12p) v(bph12n) v(bph13p) v(bph13n) v(bph14p) v(bph14n) v(bph15p) v(bph15n)
 
 .option klu
@@ -75,8 +80,8 @@ set num_threads=1
 * nine periods after the banks fire
 * The step is left at 50 ps because ngspice caps its internal step at the print
 * step, and 5 ps costs ten times the CPU time.
-tran 50p 241n
-wrdata lock_loop.txt v(vdda) v(vctrl) v(clk0) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.up) v(xdll.dn) v(xdll.hold)
+tran 50p 337n
+wrdata lock_loop.txt v(vdda) v(vctrl) v(clk0) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.xpfd.upq) v(xdll.xpfd.dnq) v(xdll.hold)
 wrdata lock_phases.txt v(bph0p) v(bph0n) v(bph1p) v(bph1n) v(bph2p) v(bph2n) v(bph3p) v(bph3n) v(bph4p) v(bph4n) v(bph5p) v(bph5n) v(bph6p) v(bph6n) v(bph7p) v(bph7n) v(bph8p) v(bph8n) v(bph9p) v(bph9n) v(bph10p) v(bph10n) v(bph11p) v(bph11n) v(bph12p) v(bph12n) v(bph13p) v(bph13n) v(bph14p) v(bph14n) v(bph15p) v(bph15n)
 echo lock waveforms written
 .endc

@@ -10,7 +10,8 @@ LISTRA PFD: release of the start state across one reference period
 .param vctrl_bias = 0.874
 
 * supply and bias
-Vdda vdda 0 {vdda}
+* vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
+Vdda vdda 0 {vdd}
 Vctrl vctrl_source 0 {vctrl_bias}
 Rctrl vctrl_source vctrl 1k
 Cctrl vctrl 0 1p

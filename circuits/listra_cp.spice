@@ -1,38 +1,51 @@
 * LISTRA charge pump and loop capacitor
 .subckt listra_cp up upb dn dnb trim0 trim1 trim2 trim3 vctrl dump vbp vdda vss
 
-* reference, about 1/20 of an element's current
+* reference, about 1/13 of an element's current
 * Small mirror gates and this current keep the pump bias within a period of vctrl.
-XPB1 nb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNB1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.63 um sets the loop gain near 0.7 of a period at tt, so that the loop still
+* settles well inside 400 ns at ss_hot, where its gain is lowest.
+XPB1 nb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.5 ad=0.183 as=0.183 pd=1.84 ps=1.84
+* The kit models each width apart, so every mirror is built of equal unit
+* devices (m=), and every reference diode is cascoded like its output, so that
+* the pump ratio holds within about 2% over vctrl 0.75 to 1 V at all corners.
+XNB1C nb nbc nbx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB1 nbx nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascode biases, diodes at high current density
-XPB2 nbc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cascode biases
+* nbc puts the dn sources' drains near 0.3 V above their saturation voltage,
+* and pbc keeps the up sources and their cascodes saturated up to vctrl = 0.95 V
+XPB2 nbc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNB2 nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNB3 pbc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB3 pbc pbc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB3 pbc pbc vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* up source bias, same length as the legs
-XNB4 pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB4 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4.15 l=1 ad=1.2 as=1.2 pd=8.88 ps=8.88
+* up source bias, same length as the legs: a cascoded diode of five 1/1 units
+XNB4C pb nbc nb4x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB4 nb4x nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB4C pb pbc pb4x vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB4 pb4x pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dn source, 4x the reference
-XND ndn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNDC ndc nbc ndn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dn source, 4x the reference: four units of the reference diode
+XND ndn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDC ndc nbc ndn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDS vctrl dn ndc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNDD dump dnb ndc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* up source, 0.85 of dn plus legs of 2, 4, 8 and 16%
-XPU nup pb vdda vdda sky130_fd_pr__pfet_01v8 w=17.85 l=1 ad=5.18 as=5.18 pd=36.28 ps=36.28
-XPT0 nt0 pb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPT1 nt1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPT2 nt2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XPT3 nt3 pb vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
+* up source, 18 units (0.9 of dn) plus legs for about 2, 4, 8 and 12% of dn;
+* the legs switch in their own cells, so the code span is about 0.9 to 1.18
+* of dn. 18 rather than 17 units centres the static phase error over the
+* corners at the mid code 8, where up is about 1.02 of dn.
+XPU nup pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT0 nt0 pb vdda vdda sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XPT1 nt1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XPT2 nt2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XPT3 nt3 pb vdda vdda sky130_fd_pr__pfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XPE0 nup trimb0 nt0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPE1 nup trimb1 nt1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPE2 nup trimb2 nt2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPE3 nup trimb3 nt3 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPUC npc pbc nup vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPE2 nup trimb2 nt2 vdda sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XPE3 nup trimb3 nt3 vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XPUC npc pbc nup vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Switch widths are set by the charge each pair passes in a 120 ps pulse, not by
 * strength. Around each edge both PMOS switches are briefly off, and what npc
 * stores then leaks to dump, so the up pair stays small.

@@ -14,7 +14,7 @@ PERIOD_NS = 4.0
 
 # Test pairs: length and start phase after a reference edge
 PAIRS_NS = [(4.1, 0.05), (9.7, 1.3), (15.3, 2.45), (24.9, 3.6)]
-SETTLE_NS = 180.0
+SETTLE_NS = 280.0
 GAP_NS = 72.0
 START_WIDTH_NS = 2.0
 

@@ -22,9 +22,9 @@ The dump buffer takes vbp as its bias port. The PFD and the latch are separate c
 
 ## Pump and loop gain
 
-The pump reference is a copy of the replica current (a 0.42/0.5 PMOS on vbp, about 1/20 of an element's current), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four times the reference and up is 0.85 of dn plus binary legs of 2, 4, 8 and 16% switched in by trim3..trim0. The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below).
+The pump reference is a copy of the replica current (a 0.63/0.5 PMOS on vbp, about 1/13 of an element's current; it was 0.42/0.5 until the slow corners' lock time was measured, see doc/notes/lock_corners.md), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four times the reference and up is 0.85 of dn plus binary legs of 2, 4, 8 and 16% switched in by trim3..trim0. The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below).
 
-At tt with vctrl held at 0.95 V the pump carries 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt). The line's slope near lock is about 29 ns/V (line_delay, schematic/tt), so the loop gain is 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period.
+At tt with vctrl held at 0.95 V the pump carries 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt). The line's slope near lock is about 29 ns/V (line_delay, schematic/tt), so the loop gain is 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period. These currents and the gain of 0.48 were measured with the 0.42 um reference; the 0.63 um reference scales both by about 1.5, to a loop gain near 0.7 (not measured separately; lock times in doc/notes/lock_corners.md).
 
 ## Start-up
 

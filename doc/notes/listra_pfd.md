@@ -47,3 +47,10 @@ The extra NMOS loads clear, and the overlap at alignment grew to 138 ps at tt an
 ## Open points
 
 With 12 um starvers, dn fell about 27 ps after up when dn had led by 0.8 ns (start-up case), and up fell about 13 ps after dn when fb trailed by 60 ps. The flip-flop that was set first falls last. With aligned edges the two fall together to within 1 ps (tt), so the effect near lock should be small, but the lock bench's phase error will show it. The corner figures use an estimated locked vctrl and must be run again at the lock bench's value. The 40 um starvers only partly starve, so the overlap is 17% longer at ss_cold than at tt, and they put about 0.5 pF of gate on vctrl and 0.35 pF on vbp. A loop built of more, lighter starved stages would track better.
+
+## Up switches that break before they make
+
+The lock bench settled with a static phase error of +24.5 ps at tt against the 20 ps limit (lock, schematic/tt). About half of it was up charge lost in the pump: the PMOS steering pair's sources sit near 1.05 V, so a switch conducts only with its gate well below that, and around each edge of the short up pulse both switches were off for a while. npc then rose, and its charge went to the dump node after the pulse (doc/notes/listra_dll.md). The up pair's last driving stages were 1.68/0.84 inverters, whose rising and falling edges were about equally fast.
+
+Fix: those two stages are now 0.42/1.68, a strong pull-down and a weak pull-up. A PMOS switch turns on as its gate falls, so the switch taking the current always turns on before its partner turns off, and npc never floats. The dn pair, NMOS switches driven by the same kind of stages, was left as it was. On a development deck (the lock deck with each bank's inputs replaced by 31 fF on each buffered phase, schematic) the static phase error moved from +25.0 ps to -3.7 ps at tt, with slot DNL 4.3 ps and INL 7.0 ps, and to +17.0 ps at ss_cold and -7.3 ps at ff_cold. The lock bench figures at every corner are in the README.
+

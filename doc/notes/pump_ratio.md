@@ -1,0 +1,10 @@
+# Pump ratio that drifted with vctrl and corner
+
+With the up switches fixed (doc/notes/listra_pfd.md) the lock bench gave a static phase error of -7.9 ps at tt but +20.5 ps at ss_cold and -36.3 ps at ff_hot, with slot DNL of 34.8 ps there (lock, schematic). At ff_hot the error moved from -4 ps at trim code 0 to -530 ps at code 15, while at ss_cold it hardly moved (development lock deck with lumped bank load, schematic), so the pump's up/dn ratio was far from what the code said.
+
+A DC deck holding vctrl and switching the pump's up or dn on alone (schematic, every corner) measured up/dn at code 8 from 0.96 (ss_cold, vctrl 0.9 V) to 1.15 (ff_hot), rising as vctrl fell: 1.19 at tt and 1.24 at ss_hot for vctrl = 0.75 V. Two causes:
+
+- The dn source sat in triode. Its cascode bias put the source's drain 0.17 V above ground at vctrl = 0.85 V against a saturation voltage of 0.21 V (tt), so dn lost current as vctrl fell.
+- The mirrors were built of devices of different widths (a 2 um diode copied into an 8 um source, a 4.15 um diode into 17.85 um), and the kit gives each width its own model. With the dn source saturated and the diodes cascoded, dn was still 4.66 times the reference instead of 4 at tt and 5.1 times at ss_cold, and up was 3.6 instead of 4.3 times its diode.
+
+Fix: every mirror is now built of equal units (m=4 of the 2/2 reference for dn, m=17 of a 1/1 unit for up, against a diode of five units), every reference diode is cascoded like its output, the dn cascode bias is higher (its PMOS feed is 0.84/0.5, was 0.42/1) and the up cascode bias lower (its diode is 3/1, was 1/1). The same DC deck then gives up/dn at code 8 between 0.93 and 0.98 over vctrl 0.75 to 1 V at all five corners, 0.85 at code 0 and 1.10 to 1.15 at code 15. The trim legs keep their own widths and switches, so the code steps are not equal (the last leg adds 12% of dn where the plan asked for 16%); the span of about +-14% around code 8 is close to the plan's +-15%.
