@@ -42,36 +42,45 @@ where F_k is bank k's slot (unwrapped against bank 0) and C the counter value at
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet) and come from `signoff sim signoff/listra.toml BENCH --corner CORNER` runs of this tree, except where a row names another run. No figure comes from the model, which is not built yet.
+All figures are from schematic simulations (no layout is drawn yet) and come from the `signoff run signoff/listra.toml` of this tree on a clean clone, as `.ci/run` makes it, except where a row names another run. No figure comes from the model, which is not built yet.
 
 The whole macro converts the four test pairs at every corner, with every analog block as transistors and the logic in Icarus through d_cosim (convert bench, schematic):
 
-| Corner | 4.1 ns | 9.7 ns | 15.3 ns | 24.9 ns | Largest error | Less the corner's mean | Power |
-|---|---|---|---|---|---|---|---|
-| tt | 65 | 155 | 245 | 398 | 37.5 ps | 28.1 ps | 3.13 mW |
-| ss_cold | 65 | 154 | 244 | 397 | 87.5 ps | 25.0 ps | 2.93 mW |
-| ss_hot | 65 | 154 | 244 | 398 | 75.0 ps | 28.1 ps | 2.99 mW |
-| ff_cold | 65 | 154 | 245 | 399 | 75.0 ps | 59.4 ps | 3.59 mW |
-| ff_hot | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | 3.82 mW |
+| Corner | 4.1 ns | 9.7 ns | 15.3 ns | 24.9 ns | Largest error | Less the corner's mean | Phase error while converting | Power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | -18.6 ps | 3.17 mW |
+| ss_cold | 65 | 154 | 244 | 397 | 87.5 ps | 25.0 ps | +25.7 ps (unmet) | 2.77 mW |
+| ss_hot | 65 | 154 | 244 | 397 | 87.5 ps | 25.0 ps | -9.4 ps | 2.82 mW |
+| ff_cold | 65 | 155 | 245 | 399 | 37.5 ps | 37.5 ps | -19.2 ps | 3.62 mW |
+| ff_hot | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | -28.7 ps (unmet) | 3.86 mW |
 
-Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (0.445 mW at tt). At ss_cold and ss_hot the loop has not locked yet when the first pair starts at 181 ns, which is why those corners read the 4.1 ns pair short.
+Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.73 mW and 0.445 mW at tt). The first pair starts after 280 ns, once the loop has locked at every corner.
+
+The DLL from power-up, with every latch input as load (lock bench, schematic):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Start-up | 50 ns | 3.13 ns | 8.48 ns | 4.13 ns | 2.22 ns | 3.44 ns |
+| Lock time | 400 ns | 136.6 ns | 192.6 ns | 208.6 ns | 112.5 ns | 128.5 ns |
+| Locked periods | 0.9 to 1.1 | 1.005 | 1.004 | 1.002 | 1.001 | 1.001 |
+| Static phase error | +-20 ps | +19.1 ps | +17.8 ps | +6.8 ps | +2.7 ps | +4.4 ps |
+| Slot DNL | 30 ps | 17.2 ps | 16.6 ps | 7.0 ps | 5.1 ps | 4.5 ps |
+| Slot INL | 30 ps | 17.2 ps | 16.6 ps | 7.0 ps | 7.8 ps | 5.6 ps |
+| up/dn overlap at the PFD's flip-flops | 150 ps | 137 ps | 188.8 ps (unmet) | 199.1 ps (unmet) | 107.4 ps | 116.6 ps |
+| Phase error after all banks fire | +-20 ps | +18.6 ps | +23.9 ps (unmet) | +10.3 ps | +7.8 ps | +11.6 ps |
+
+Slot INL's stretch goal of 15 ps is missed at tt and ss_cold.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Start-up | 50 ns | 3.13 ns | tt | lock bench |
-| Lock time | 400 ns | 156.6 ns at tt; not settled within the 241 ns run at ss_cold and ss_hot | all | lock bench |
-| Static phase error | ±20 ps | +24.5 ps (unmet) | tt | lock bench |
-| Phase error after all banks fire | ±20 ps | +27.5 ps (unmet) | tt | lock bench |
-| Phase error while converting | ±20 ps | +31.0 ps (unmet) | tt | convert bench |
-| Slot DNL, slot INL | 30 ps | 22.8 ps, 22.8 ps | tt | lock bench |
-| Slot INL over 16 mismatch samples | 40 ps | up to 72.6 ps in the 12 of 16 samples that finished (unmet) | tt | line_mismatch, samples of a `signoff run` that was stopped |
-| up/dn overlap | 150 ps | 99.2 ps | tt | lock bench |
-| Pump buffer phase margin | 60 deg | 94.8 deg (ss_cold) to 132.5 deg (ff_cold) | all | cp_buffer |
-| PFD wrong pairings over the release sweep | 0 | 0 of 221 pairs | tt | pfd_release |
+| Slot INL over 16 mismatch samples | 40 ps | 18.3 to 70.2 ps, three samples above 40 ps (unmet) | tt | line_mismatch |
+| Pump buffer phase margin | 60 deg | 105.3 deg (ff_hot) to 143.7 deg (ss_cold) | all | cp_buffer |
+| PFD wrong pairings over the release sweep | 0 | 0 | tt | pfd_release |
 | Latch decisions, 2 mV to 900 mV | all right | all right | all | latch |
 | Edge catches | all right | all right | all | edge |
-| Logic testbench failures, unknown outputs after reset | 0 | 0 (2862 conversions), 0 | RTL | `python3 -m listra.logic` |
-| Setup and hold slack, routed logic | 0 ns | 0.375 ns, 0.007 ns | slow, fast | flow bench (routed layout) |
+| A 9.7 ns pair read by the logic inside ngspice | right | right | all | cosim |
+| Logic testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL | `python3 -m listra.logic` |
+| Setup and hold slack, routed logic | 0 ns | 0.375 ns, 0.0074 ns | slow, fast | flow bench (routed layout) |
 | Route and antenna violations | 0 | 0, 0 | routed | flow bench |
 | Clock less tap arrival at the capture flip-flops | 0.8 ns | 0.15 ns | slow | flow bench |
 | Rms precision, model agreement | 35 ps, 70 ps | not measured, the model is not built | | |

@@ -1,6 +1,6 @@
 # Whole-macro conversion bench
 
-The convert bench (`python3 -m listra.convert`) simulates the top level, circuits/listra.spice, with every analog block as transistors and the logic in Icarus through d_cosim. It ramps both supplies and rst_n from zero over 10 ns, lets the DLL lock from power-up, and from 200 ns on sends the four test pairs (4.1, 9.7, 15.3 and 24.9 ns, starting 0.05, 1.3, 2.45 and 3.6 ns after a reference edge) through 50 ohm with 50 ps edges. Each pair waits for done before the next start. The bench reads each code on the rising edge of done and compares it with the interval between the start and stop crossings at the macro's pins.
+The convert bench (`python3 -m listra.convert`) simulates the top level, circuits/listra.spice, with every analog block as transistors and the logic in Icarus through d_cosim. It ramps both supplies and rst_n from zero over 10 ns, lets the DLL lock from power-up, and from 280 ns on, once the loop has settled at every corner (doc/notes/lock_corners.md), sends the four test pairs (4.1, 9.7, 15.3 and 24.9 ns, starting 0.05, 1.3, 2.45 and 3.6 ns after a reference edge) through 50 ohm with 50 ps edges. Each pair waits for done before the next start. The bench reads each code on the rising edge of done and compares it with the interval between the start and stop crossings at the macro's pins.
 
 ## Problems met and fixed
 

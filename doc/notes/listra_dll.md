@@ -22,9 +22,9 @@ The dump buffer takes vbp as its bias port. The PFD and the latch are separate c
 
 ## Pump and loop gain
 
-The pump reference is a copy of the replica current (a 0.63/0.5 PMOS on vbp, about 1/13 of an element's current; it was 0.42/0.5 until the slow corners' lock time was measured, see doc/notes/lock_corners.md), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four times the reference and up is 0.85 of dn plus binary legs of 2, 4, 8 and 16% switched in by trim3..trim0. The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below).
+The pump reference is a copy of the replica current (a 0.63/0.5 PMOS on vbp, about 1/13 of an element's current; it was 0.42/0.5 until the slow corners' lock time was measured, see doc/notes/lock_corners.md), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four units of the 2/2 reference diode, and up is 18 units of a 1/1 PMOS against a diode of five units (0.9 of dn) plus trim legs of about 2, 4, 8 and 12% of dn switched in by trim0..trim3. Each reference diode is cascoded like its output, so up/dn at the mid code 8 stays near 1.02 over vctrl 0.75 to 1 V at every corner (DC deck, schematic; doc/notes/pump_ratio.md). The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below), and the PFD drives the up pair so that it makes before it breaks (doc/notes/listra_pfd.md).
 
-At tt with vctrl held at 0.95 V the pump carries 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt). The line's slope near lock is about 29 ns/V (line_delay, schematic/tt), so the loop gain is 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period. These currents and the gain of 0.48 were measured with the 0.42 um reference; the 0.63 um reference scales both by about 1.5, to a loop gain near 0.7 (not measured separately; lock times in doc/notes/lock_corners.md).
+With the first pump, at tt with vctrl held at 0.95 V, the pump carried 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt), and with the line's slope near lock of about 29 ns/V (line_delay, schematic/tt) the loop gain was 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period. The 0.63 um reference scales the currents and the gain by about 1.5, to about 0.7 (not measured separately; lock times in doc/notes/lock_corners.md).
 
 ## Start-up
 
@@ -32,30 +32,27 @@ The release timer node is charged from a copy of the replica current against a l
 
 ## Results at tt
 
-All figures are from the schematic at tt, with the held trim code 8.
+Figures from the schematic at tt with the held trim code 8. The lock rows come from the `signoff run` of this tree on a clean clone; the element delays from the first line_delay runs, before the pump changes (the line itself has not changed since).
 
 | Figure | Value | Bench |
 |---|---|---|
 | element delay at vctrl = vdda, 1.0, 0.9, 0.85 V | 104, 145, 209, 299 ps | line_delay |
 | line delay at vctrl = vdda | 1.65 ns | line_delay |
-| start-up (supply at 90% to the first ph16 edge) | 3.1 ns | lock |
-| lock time | 157 ns | lock |
-| vctrl at lock | 0.873 V | lock |
-| locked periods | 1.006 | lock |
-| static phase error | +24.5 ps | lock |
-| slot DNL, INL | 22.8, 22.8 ps | lock |
-| up/dn overlap | 99 ps | lock |
-| largest phase error after the banks fire | +27.5 ps | lock |
-| dump buffer phase margin (before the switch change) | 129 deg | cp_buffer |
-| slot INL, mismatch samples 1 and 2 (before the changes below) | 73.8, 31.7 ps | line_mismatch |
+| start-up (supply at 90% to the first ph16 edge) | 3.13 ns | lock |
+| lock time | 136.6 ns | lock |
+| locked periods | 1.005 | lock |
+| static phase error | +19.1 ps | lock |
+| slot DNL, INL | 17.2, 17.2 ps | lock |
+| up/dn overlap at the PFD's flip-flop outputs | 137 ps | lock |
+| largest phase error after the banks fire | +18.6 ps | lock |
 
-The lock bench now fires the banks at 205 ns, since the loop was still settling at 180 ns in one run. It takes about 11 CPU minutes for 241 ns and line_delay about 8, most of it in the 136 latches that load the phase buffers.
+The lock rows at every corner are in the README. The lock bench fires the banks at 300 ns and runs for 337 ns (doc/notes/lock_corners.md); most of its CPU time goes into the 136 latches that load the phase buffers.
 
 ## Open problems
 
-**Static phase error.** With the fixes below the loop settles at +24.5 ps, still outside the 20 ps limit, and the last slot is 23 ps short (lock, schematic/tt). ph0 and ph16 now have the same edge shape (lags of 37.8 and 35.7 ps), so the error is what the PFD and pump need at their inputs, +23.6 ps single-ended. The deck with identical buffered inputs balances at +12 ps, so about half of it is the pump's remaining loss of up charge and the rest comes with the slower element-shaped edges that the real inputs have, which that deck did not reproduce. Making the up pair lose nothing needs up and upb that switch the PMOS pair make-before-break, which is a change in the PFD's output stage, or a pump with NMOS switches on both sides. The acquisition also overshoots to +48 ps and takes about eight periods to settle.
+**Static phase error and overlap across corners.** With make-before-break up drivers (doc/notes/listra_pfd.md) and a pump of unit mirrors (doc/notes/pump_ratio.md) the static phase error lies between +2.7 ps (ff_cold) and +19.1 ps (tt), inside the 20 ps limit at every corner but with little margin at tt, and the largest error after the banks fire is +23.9 ps at ss_cold (lock, schematic). At tt the error hardly follows the trim code (+21.5 ps with up at 0.97 of dn, +18.7 ps at 1.02, development deck), so what remains is timing in the PFD and the switches rather than the pump's ratio. The overlap of up and dn at the PFD's flip-flop outputs is 137 ps at tt but 189 and 199 ps at ss_cold and ss_hot, above the project's 150 ps bound, because the starved reset loop's plain gates do not track (doc/notes/listra_pfd.md). At ff_cold the phase error wanders by about +-10 ps over tens of periods on the development deck; the cause is not found yet.
 
-**Element mismatch.** Two mismatch samples give slot DNL up to 43 ps and slot INL of 74 and 32 ps against 40 ps (line_mismatch, schematic/tt, samples 1 and 2). The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Sample 1 had also not settled by the end of its 120 ns. Larger starving devices, or a lock point at higher overdrive, are needed, and all 16 samples have not been run. For 5 ps the element current has to scatter by about 2% or less. With the starving NMOS at 2 um^2 and 0.3 V of overdrive, a Pelgrom coefficient near 5 mV um gives about 3.5 mV and 2.5% from that device alone, before the starving PMOS, the switching devices, the keepers and the phase buffers. Quartering its threshold scatter takes 16 times the area (for example 16/2 in place of 4/0.5), and on 36 elements that puts about 9 pF of gate on vctrl, more than four times the loop capacitor, so the pump current and loop capacitor would have to be reworked with it. Which device dominates has not been simulated, and line_mismatch was not run after these changes.
+**Element mismatch.** The 16 mismatch samples of the `signoff run` of this tree give slot INL from 18.3 to 70.2 ps against 40 ps, three of them above it (48.4, 47.7 and 70.2 ps; line_mismatch, schematic/tt). Before the pump changes, two samples had given slot DNL up to 43 ps and slot INL of 74 and 32 ps. The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Larger starving devices, or a lock point at higher overdrive, are needed. For 5 ps the element current has to scatter by about 2% or less. With the starving NMOS at 2 um^2 and 0.3 V of overdrive, a Pelgrom coefficient near 5 mV um gives about 3.5 mV and 2.5% from that device alone, before the starving PMOS, the switching devices, the keepers and the phase buffers. Quartering its threshold scatter takes 16 times the area (for example 16/2 in place of 4/0.5), and on 36 elements that puts about 9 pF of gate on vctrl, more than four times the loop capacitor, so the pump current and loop capacitor would have to be reworked with it. Which device dominates has not been simulated.
 
 ## Problems met and fixed
 
