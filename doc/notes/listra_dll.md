@@ -22,7 +22,7 @@ The dump buffer takes vbp as its bias port. The PFD and the latch are separate c
 
 ## Pump and loop gain
 
-The pump reference is a copy of the replica current (a 0.63/0.5 PMOS on vbp, about 1/13 of an element's current; it was 0.42/0.5 until the slow corners' lock time was measured, see doc/notes/lock_corners.md), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four units of the 2/2 reference diode, and up is 18 units of a 1/1 PMOS against a diode of five units (0.9 of dn) plus trim legs of about 2, 4, 8 and 12% of dn switched in by trim0..trim3. Each reference diode is cascoded like its output, so up/dn at the mid code 8 stays near 1.02 over vctrl 0.75 to 1 V at every corner (DC deck, schematic; doc/notes/pump_ratio.md). The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below), and the PFD drives the up pair so that it makes before it breaks (doc/notes/listra_pfd.md).
+The pump reference is a copy of the replica current (a 0.63/0.5 PMOS on vbp, about 1/13 of an element's current; it was 0.42/0.5 until the slow corners' lock time was measured, see doc/notes/lock_corners.md), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four units of the 2/2 reference diode, and up is 18 units of a 1/1 PMOS against a diode of five units (0.9 of dn) plus trim legs switched in by trim0..trim3 that span 0.88 to 1.20 of dn. Each reference diode is cascoded like its output, so up/dn at the mid code 8 stays within 0.98 to 1.03 over vctrl 0.75 to 1 V at every corner (benches/cp_ratio.sp, schematic; doc/notes/pump_ratio.md). The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below), and the PFD drives the up pair so that it makes before it breaks (doc/notes/listra_pfd.md).
 
 With the first pump, at tt with vctrl held at 0.95 V, the pump carried 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt), and with the line's slope near lock of about 29 ns/V (line_delay, schematic/tt) the loop gain was 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period. The 0.63 um reference scales the currents and the gain by about 1.5, to about 0.7 (not measured separately; lock times in doc/notes/lock_corners.md).
 

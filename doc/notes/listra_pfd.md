@@ -52,5 +52,5 @@ With 12 um starvers, dn fell about 27 ps after up when dn had led by 0.8 ns (sta
 
 The lock bench settled with a static phase error of +24.5 ps at tt against the 20 ps limit (lock, schematic/tt). About half of it was up charge lost in the pump: the PMOS steering pair's sources sit near 1.05 V, so a switch conducts only with its gate well below that, and around each edge of the short up pulse both switches were off for a while. npc then rose, and its charge went to the dump node after the pulse (doc/notes/listra_dll.md). The up pair's last driving stages were 1.68/0.84 inverters, whose rising and falling edges were about equally fast.
 
-Fix: those two stages are now 0.42/1.68, a strong pull-down and a weak pull-up. A PMOS switch turns on as its gate falls, so the switch taking the current always turns on before its partner turns off, and npc never floats. The dn pair, NMOS switches driven by the same kind of stages, was left as it was. On a development deck (the lock deck with each bank's inputs replaced by 31 fF on each buffered phase, schematic) the static phase error moved from +25.0 ps to -3.7 ps at tt, with slot DNL 4.3 ps and INL 7.0 ps, and to +17.0 ps at ss_cold and -7.3 ps at ff_cold. The pump's ratio still drifted with vctrl and corner, which the next change fixed (doc/notes/pump_ratio.md); with both, the lock bench gives +19.1 ps at tt and +2.7 to +17.8 ps at the other corners (`signoff run`, schematic), and every figure is in the README.
+Fix: those two stages are now 0.42/1.68, a strong pull-down and a weak pull-up. A PMOS switch turns on as its gate falls, so the switch taking the current turns on before its partner turns off. The node between them (npc) was not probed after the change; the evidence is the phase error below. The dn pair, NMOS switches driven by the same kind of stages, was left as it was. On a development deck (the lock deck with each bank's inputs replaced by 31 fF on each buffered phase, schematic) the static phase error moved from +25.0 ps to -3.7 ps at tt, with slot DNL 4.3 ps and INL 7.0 ps, and to +17.0 ps at ss_cold and -7.3 ps at ff_cold. The pump's ratio still drifted with vctrl and corner, which the next change fixed (doc/notes/pump_ratio.md); with both, the lock bench gives +19.1 ps at tt and +2.7 to +17.8 ps at the other corners (`signoff run`, schematic), and every figure is in the README.
 
