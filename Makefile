@@ -26,10 +26,13 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every whole-macro or lock run holds about 3.4 GB, because each kit transistor
-# carries its own copy of the model, so at most six run side by side in 24 GB.
+# One simulation a core, and one for every 3.4 GB of available memory, which a
+# whole-macro run holds because each kit transistor carries its own copy of the model
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int($$2 / 3400000); \
+	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+
 signoff: build
-	set -e; for config in $(CONFIGS); do signoff run $$config -j 6; done
+	set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 pending:
 	@echo "Open items (signoff/pending):"

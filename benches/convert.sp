@@ -1,4 +1,4 @@
-* LISTRA whole macro at transistor level, one step of the convert bench
+* LISTRA whole macro at transistor level from the locked state, second run of the convert bench
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/circuits/listra_bank.spice"
@@ -7,15 +7,16 @@
 .include "@ROOT@/circuits/listra.spice"
 .include "@ROOT@/benches/trim_held.spice"
 
-* supplies through package resistance, ramped from zero
-Vdda vdda_pin 0 pwl(0 0 @RAMP_NS@n {vdda})
+* supplies through package resistance
+Vdda vdda_pin 0 {vdd}
 Rdda vdda_pin vdda 0.5
 * vccd at the corner's supply vdd; vdda is the same value, set by the corner's params
-Vccd vccd_pin 0 pwl(0 0 @RAMP_NS@n {vdd})
+Vccd vccd_pin 0 {vdd}
 Rccd vccd_pin vccd 0.5
 
 * reference and edges through 50 ohm
-Vref ref_source 0 pulse(0 {vdda} @REF_DELAY_NS@n 50p 50p 1.95n 4n)
+* The first reference edge begins at 0, where the lock run ended.
+Vref ref_source 0 pulse(0 {vdda} 0 50p 50p 1.95n 4n)
 Rref ref_source ref_clk 50
 Vstart start_source 0 pwl(@START_PWL@)
 Rstart start_source start 50
@@ -23,7 +24,9 @@ Vstop stop_source 0 pwl(@STOP_PWL@)
 Rstop stop_source stop 50
 
 * static inputs through 1k
-Vrst rst_source 0 pwl(0 0 @RAMP_NS@n {vdda})
+* A 0.1 ns reset pulse clears the logic, which starts unknown. It is too short to
+* discharge the bias's release timer, so the loop stays locked.
+Vrst rst_source 0 pwl(0 0 0.1n 0 0.15n {vdda})
 Rrst rst_source rst_n 1k
 Vraw raw 0 0
 Vtrim0 trim0_source 0 {trim0*vdda}
@@ -37,12 +40,13 @@ Rtrim3 trim3_source trim3 1k
 
 Xtop vdda vccd 0 ref_clk start stop rst_n raw trim0 trim1 trim2 trim3
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
-+ done overflow ready listra
++ done overflow ready locked listra
 
 * output pin loads
 Cdone done 0 10f
 Cover overflow 0 10f
 Cready ready 0 10f
+Clocked locked 0 10f
 Ccode0 code0 0 10f
 Ccode1 code1 0 10f
 Ccode2 code2 0 10f
@@ -58,9 +62,15 @@ Ccode11 code11 0 10f
 Ccode12 code12 0 10f
 Ccode13 code13 0 10f
 
+* the DLL and front end as the lock run left them; other nodes start at 0 V
+.include "@STATE@"
+
 .options klu
 .control
 set num_threads=1
+* The d_cosim instance cuts trtol to 1 for the whole circuit. Setting it back to 7
+* (xtrtol) halves the CPU time but lets ngspice reject time points that Icarus has
+* already passed, which Icarus reports as a time reversal error.
 save @SAVE@
 tran 50p @STOP_NS@n uic
 wrdata @OUTPUT@ @SAVE@

@@ -15,13 +15,15 @@ Vrst rst_src 0 pwl(0 0 10n 0 10.03n {vdd})
 Rrst rst_src rst_n 50
 Vraw raw_src 0 0
 Rraw raw_src raw 50
+Vlocked locked_src 0 pwl(0 0 12n 0 12.03n {vdd})
+Rlocked locked_src locked 50
 
 * Bank 0 taps 40 ps after the reference edge at 98 ns (F = 0) and 9.7 ns later (F = 6),
-* held until the logic has dropped arm. The start comes after the logic's start-up wait,
-* which raises arm at 78 ns.
-Vstart_tap start_tap_src 0 pwl(0 0 98.04n 0 98.07n {vdd} 155n {vdd} 155.03n 0)
+* held until 0.6 ns after the logic drops arm at 118 ns. The start comes well after the logic
+* has armed, at 22 ns.
+Vstart_tap start_tap_src 0 pwl(0 0 98.04n 0 98.07n {vdd} 118.6n {vdd} 118.63n 0)
 Rstart_tap start_tap_src start_tap 50
-Vstop_tap stop_tap_src 0 pwl(0 0 107.74n 0 107.77n {vdd} 155n {vdd} 155.03n 0)
+Vstop_tap stop_tap_src 0 pwl(0 0 107.74n 0 107.77n {vdd} 118.6n {vdd} 118.63n 0)
 Rstop_tap stop_tap_src stop_tap 50
 
 * Latches that decide 1 share one source for each edge and those that decide 0 sit on vss.
@@ -31,7 +33,7 @@ Rstart_one start_one_src start_one 50
 Vstop_one stop_one_src 0 pwl(0 0 108n 0 108.03n {vdd})
 Rstop_one stop_one_src stop_one 50
 
-Xlogic clk_ref rst_n raw start_tap stop_tap
+Xlogic clk_ref rst_n raw locked start_tap stop_tap
 + start_one vss vss vss vss vss vss vss
 + vss start_one start_one start_one start_one start_one start_one start_one
 + start_one vss vss vss vss vss vss vss
@@ -76,7 +78,7 @@ Cready ready vss 20f
 
 .control
 set num_threads=1
-tran 5p 200n
+tran 5p 150n
 let half = vdd_level / 2
 let last = length(time) - 1
 let code_read = 0

@@ -11,7 +11,10 @@ Vctrl vctrl 0 dc {vlock} ac 1
 
 * replica bias for vbp, reset held off
 Rrst rst_n vdda 10k
-Xbias vctrl vbp rst_n hold vdda 0 listra_bias
+* detector inputs: no harmonic, line short
+Rharmonic harmonic 0 10k
+Rshort short vdda 10k
+Xbias vctrl vbp rst_n harmonic short hold vdda 0 listra_bias
 
 * pump idle, both sources steered to dump
 Rup up 0 1k

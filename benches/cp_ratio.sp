@@ -9,7 +9,10 @@ LISTRA pump: up and dn currents against vctrl at trim codes 0, 8 and 15
 * vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
 Vdd vdda 0 {vdd}
 Vc vctrl 0 0.9
-Xbias vctrl vbp vdda hold vdda 0 listra_bias
+* detector inputs: no harmonic, line short
+Rharmonic harmonic 0 10k
+Rshort short vdda 10k
+Xbias vctrl vbp vdda harmonic short hold vdda 0 listra_bias
 
 * up only: up high, upb low, dn low, dnb high
 VmA vctrl va 0

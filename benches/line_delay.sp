@@ -28,7 +28,7 @@ Rtrim3 trim3_src trim3 1k
 
 Xdll ref_clk rst_n trim0 trim1 trim2 trim3
 + bph0p bph0n bph1p bph1n bph2p bph2n bph3p bph3n bph4p bph4n bph5p bph5n bph6p bph6n bph7p bph7n bph8p bph8n bph9p bph9n bph10p bph10n bph11p bph11n bph12p bph12n bph13p bph13n bph14p bph14n bph15p bph15n bph16p bph16n
-+ clk_ref vctrl vdda 0 listra_dll
++ clk_ref vctrl locked vdda 0 listra_dll
 
 * idle banks as load
 Rclk0 clk0 0 50

@@ -1,7 +1,7 @@
 * LISTRA delay-locked loop
 .subckt listra_dll ref_clk rst_n trim0 trim1 trim2 trim3
 + bph0p bph0n bph1p bph1n bph2p bph2n bph3p bph3n bph4p bph4n bph5p bph5n bph6p bph6n bph7p bph7n bph8p bph8n bph9p bph9n bph10p bph10n bph11p bph11n bph12p bph12n bph13p bph13n bph14p bph14n bph15p bph15n bph16p bph16n
-+ clk_ref vctrl vdda vss
++ clk_ref vctrl locked vdda vss
 
 * reference and line
 Xref ref_clk ph0p ph0n clk_ref vctrl vbp vdda vss listra_ref_buffer
@@ -83,7 +83,12 @@ Cwire16n bph16n vss 10f
 Xpfd bph0p bph16p hold vctrl vbp up upb dn dnb vdda vss listra_pfd
 Xcp up upb dn dnb trim0 trim1 trim2 trim3 vctrl dump vbp vdda vss listra_cp
 Xcpbuf vctrl dump vbp vdda vss listra_cp_buffer
-Xbias vctrl vbp rst_n hold vdda vss listra_bias
+Xbias vctrl vbp rst_n harmonic short hold vdda vss listra_bias
+
+* harmonic-lock detector and lock indication
+Xdetect bph0p bph0n bph1p bph1n bph2p bph2n bph3p bph3n bph4p bph4n bph5p bph5n bph6p bph6n bph7p bph7n
++ bph8p bph8n bph9p bph9n bph10p bph10n bph11p bph11n bph12p bph12n bph13p bph13n bph14p bph14n bph15p bph15n bph16p bph16n
++ hold locked harmonic short vdda vss listra_lock_detect
 
 * dummy PFD taps
 * Each is the gate area that ref or fb presents inside the PFD (5.9 um at 0.15 um).

@@ -1,5 +1,5 @@
 * listra_logic in Icarus through d_cosim, with a transistor output stage on vccd
-.subckt listra_logic clk_ref rst_n raw start_tap stop_tap
+.subckt listra_logic clk_ref rst_n raw locked start_tap stop_tap
 + sq0 sq1 sq2 sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11 sq12 sq13 sq14 sq15
 + sq16 sq17 sq18 sq19 sq20 sq21 sq22 sq23 sq24 sq25 sq26 sq27 sq28 sq29 sq30 sq31
 + sq32 sq33 sq34 sq35 sq36 sq37 sq38 sq39 sq40 sq41 sq42 sq43 sq44 sq45 sq46 sq47
@@ -15,6 +15,7 @@
 Cpin_clk_ref clk_ref vss 3f
 Cpin_rst_n rst_n vss 3f
 Cpin_raw raw vss 3f
+Cpin_locked locked vss 3f
 Cpin_start_tap start_tap vss 3f
 Cpin_stop_tap stop_tap vss 3f
 Cpin_sq0 sq0 vss 3f
@@ -148,7 +149,7 @@ Cpin_tq63 tq63 vss 3f
 
 * bridges and the logic
 * Thresholds and levels follow the parameter vdd, which every deck sets to the vccd level.
-Ain [clk_ref rst_n raw start_tap stop_tap sq0 sq1 sq2
+Ain [clk_ref rst_n raw locked start_tap stop_tap sq0 sq1 sq2
 + sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11 sq12 sq13 sq14 sq15 sq16 sq17 sq18
 + sq19 sq20 sq21 sq22 sq23 sq24 sq25 sq26 sq27 sq28 sq29 sq30 sq31 sq32 sq33 sq34
 + sq35 sq36 sq37 sq38 sq39 sq40 sq41 sq42 sq43 sq44 sq45 sq46 sq47 sq48 sq49 sq50
@@ -158,7 +159,7 @@ Ain [clk_ref rst_n raw start_tap stop_tap sq0 sq1 sq2
 + tq35 tq36 tq37 tq38 tq39 tq40 tq41 tq42 tq43 tq44 tq45 tq46 tq47 tq48 tq49 tq50
 + tq51 tq52 tq53 tq54 tq55 tq56 tq57 tq58 tq59 tq60 tq61 tq62 tq63
 + ] [
-+ d_clk_ref d_rst_n d_raw d_start_tap d_stop_tap d_sq0 d_sq1 d_sq2 d_sq3 d_sq4 d_sq5 d_sq6
++ d_clk_ref d_rst_n d_raw d_locked d_start_tap d_stop_tap d_sq0 d_sq1 d_sq2 d_sq3 d_sq4 d_sq5 d_sq6
 + d_sq7 d_sq8 d_sq9 d_sq10 d_sq11 d_sq12 d_sq13 d_sq14 d_sq15 d_sq16 d_sq17 d_sq18
 + d_sq19 d_sq20 d_sq21 d_sq22 d_sq23 d_sq24 d_sq25 d_sq26 d_sq27 d_sq28 d_sq29 d_sq30
 + d_sq31 d_sq32 d_sq33 d_sq34 d_sq35 d_sq36 d_sq37 d_sq38 d_sq39 d_sq40 d_sq41 d_sq42
@@ -174,7 +175,7 @@ Ain [clk_ref rst_n raw start_tap stop_tap sq0 sq1 sq2
 .model listra_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 Alogic [
-+ d_clk_ref d_rst_n d_raw d_start_tap d_stop_tap d_sq0 d_sq1 d_sq2 d_sq3 d_sq4 d_sq5 d_sq6
++ d_clk_ref d_rst_n d_raw d_locked d_start_tap d_stop_tap d_sq0 d_sq1 d_sq2 d_sq3 d_sq4 d_sq5 d_sq6
 + d_sq7 d_sq8 d_sq9 d_sq10 d_sq11 d_sq12 d_sq13 d_sq14 d_sq15 d_sq16 d_sq17 d_sq18
 + d_sq19 d_sq20 d_sq21 d_sq22 d_sq23 d_sq24 d_sq25 d_sq26 d_sq27 d_sq28 d_sq29 d_sq30
 + d_sq31 d_sq32 d_sq33 d_sq34 d_sq35 d_sq36 d_sq37 d_sq38 d_sq39 d_sq40 d_sq41 d_sq42

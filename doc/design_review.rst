@@ -172,3 +172,161 @@ part is listed in ``signoff/pending``.
 
 Checked and kept: element mismatch with a 5 ps sigma gives a slot INL above
 40 ps in about 7e-4 of samples.
+
+Review of the first circuit
+---------------------------
+
+The first circuit that landed was read as netlists, benches and notes, and
+some of its benches were run again outside CI. Its findings change what some
+blocks must do; the plan's last section carries them. No limit was eased. The
+last column says what covers each finding in this tree, and where the covering
+part is not built yet, ``signoff/pending`` lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - The conversion bench simulated the whole macro from power-up (637.5 ns,
+       34 to 57 CPU minutes a corner), the lock bench carried 136 whole
+       latches (12 minutes) and a mismatch sample took 4.6 minutes, so CI took
+       83 to 91 minutes.
+     - convert runs the lock deck first and then the whole macro from the
+       state that it leaves; lock and line_mismatch load the phases with the
+       latches' input side (``listra_latch_input``, merged with m); the logic
+       reaches done 7 periods after the stop instead of 16 to 17.
+     - ``doc/cpu_time.rst`` from the CI run. convert is still over its 15
+       minutes (see there).
+   * - F2
+     - high
+     - The lock bench's phase error (+19.1 ps at tt) disagreed with the one
+       in convert (-2.8 ps), because the lock left the stagger chains' gate
+       load off vctrl and the supply resistance out.
+     - The lock deck carries the catches, both stagger chains, the banks'
+       input side and the supply through 0.5 ohm.
+     - ``locked_phase_agreement``: convert's two locked phase errors, each a
+       mean over eight periods, within 5 ps at every corner.
+   * - F3
+     - high
+     - Slot INL over 16 mismatch samples reached 70.2 ps against 40 ps; the
+       slots scatter by about 20 ps rms against the 5 ps budget.
+     - A contribution table, then larger devices where they dominate, with
+       the pump reworked for the added gate load (not done yet).
+     - ``line_mismatch`` prints each sample's phase error and the INL of the
+       line's own slots apart from the slot INL; ``slot_inl_mismatch``
+       (pending).
+   * - F4
+     - high
+     - With a supply that rises over 2 us the release timer let the loop go
+       while the line was longer than two periods, and the DLL locked at two
+       periods.
+     - The start state ends only when the line reads short, and a
+       harmonic-lock detector (``listra_lock_detect``) puts the loop back into
+       it when ph1 to ph7 read high.
+     - ``lock_detect`` at every corner. The supply steps, the two-period
+       start and the slow ramp are pending.
+   * - F5
+     - high
+     - ready rose after a fixed 16-period wait while the DLL locked in 112 to
+       209 ns, so a start after ready could be timed by an unlocked line.
+     - The detector gives locked; the logic synchronises it and gates arm and
+       ready with it, and a loss during a conversion ends it in overflow.
+     - The lock bench prints when locked rises against the lock time and
+       whether it drops (``locked_after_lock``, ``locked_held``); the logic
+       testbench drops locked before, during and after conversions. The
+       whole-macro start after ready from power-up is pending.
+   * - F6
+     - high
+     - A fired latch loads its phase with 10.3 fF against 3.84 fF idle, so the
+       stop banks sample later than the start's did and the mean error moved
+       by 62.5 ps across corners.
+     - (not done yet)
+     - convert prints the mean error of its pairs; the load bench is pending.
+   * - F7
+     - medium
+     - pfd_release counted wrong pairings at ss because it judged up at the
+       switch driver, whose weak pull-up did not complete its swing.
+     - (not done yet)
+     - pending
+   * - F8
+     - medium
+     - The static phase error had 1 ps of margin at tt, and wandered by about
+       10 ps at ff_cold.
+     - (not done yet)
+     - ``phase_error`` at every corner; with the macro's loads it is 10.8 ps
+       at tt.
+   * - F9
+     - medium
+     - The stagger chain had no row.
+     - (not done yet)
+     - pending
+   * - F10
+     - medium
+     - The trim legs were single devices in different model bins, and
+       monotonicity was checked nowhere.
+     - (not done yet)
+     - pending
+   * - F11
+     - medium
+     - Odd input sequences were run by no bench.
+     - (design as specified)
+     - The logic testbench counts wrong outcomes for a lone stop, two
+       starts, a start right after ready, a reset during a conversion, no
+       stop and a loss of locked. The edge bench and the whole-macro run are
+       pending.
+   * - F12
+     - low
+     - convert ran the logic's power twice, the delay cell gave no reasons for
+       its sizes, characterisation decks ran in no configuration.
+     - The logic's power runs once. The rest is not done yet.
+     - pending
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - high
+     - A detector that counts transitions among ph0, ph4, ph8 and ph12 misses
+       a three-period lock and releases the line at 2.25 periods.
+     - The detector tests where the transition lies: ph1 to ph7 low and ph9
+       to ph15 high.
+     - ``lock_detect`` runs the fundamental, two and three periods and a
+       short line at every corner.
+   * - V2
+     - high
+     - Isolating a decided latch drops its load below the clock-low value.
+     - (not done yet)
+     - pending
+   * - V3
+     - medium
+     - Within one edge the latch decides after the next bank has sampled.
+     - (not done yet)
+     - pending
+   * - V4
+     - high
+     - A loss of lock after arming did not stop an open conversion.
+     - locked gates arm and ready, and a loss during a conversion gives
+       overflow.
+     - The logic testbench.
+   * - V5
+     - high
+     - A 2 us ramp at five corners costs about 280 CPU minutes, and a
+       two-period start with the timer discharged is rescued by the start-up.
+     - Supply steps in CI, the full ramp as a make target, the two-period
+       start with the timer charged.
+     - pending

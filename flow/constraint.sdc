@@ -11,9 +11,12 @@ set_timing_derate -late 1.05
 # whose second stage resolves metastability, so no path from them is timed.
 set_false_path -from [get_ports {start_tap stop_tap}]
 
-# The latch outputs settle before the tap's capture and are read two periods
-# later, when the state machine loads the fine registers.
-set_input_delay 0.5 -clock clk_ref [get_ports {start_q[*] stop_q[*]}]
+# locked comes from the DLL on vdda at any time and meets only its synchroniser
+set_false_path -from [get_ports locked]
+
+# The latch outputs settle within 1 ns of the rising edge that first samples
+# the tap, and the snapshot registers read them two edges later.
+set_input_delay 1.0 -clock clk_ref [get_ports {start_q[*] stop_q[*]}]
 set_multicycle_path 2 -setup -from [get_ports {start_q[*] stop_q[*]}]
 set_multicycle_path 1 -hold -from [get_ports {start_q[*] stop_q[*]}]
 

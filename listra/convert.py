@@ -1,22 +1,35 @@
-"""Whole-macro conversion bench: lock from power-up, then convert four pairs."""
+"""Whole-macro conversion bench: the DLL locks from power-up, then the whole macro converts four pairs."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from listra import wave
+from listra import lock, wave
 
 STEP_PS = 62.5
 PERIOD_NS = 4.0
 
 # Test pairs: length and start phase after a reference edge
 PAIRS_NS = [(4.1, 0.05), (9.7, 1.3), (15.3, 2.45), (24.9, 3.6)]
-SETTLE_NS = 280.0
-GAP_NS = 72.0
+SETTLE_NS = 36.0
+GAP_NS = 36.0
 START_WIDTH_NS = 2.0
+
+# Phase error means, as in the lock bench
+AVERAGED_PERIODS = 8
+
+
+# The lock deck merges idle loads that are alike: one instance of eight latch inputs
+# (loads<i>) stands for latch i of every bank, and one of two stagger chains for
+# both, whose taps carry the start chain's names
+BANKS = [f"x{edge}_bank{k}" for edge in ("start", "stop") for k in range(4)]
+MERGED = {f"xloads{i}": [f"{bank}.x{i}" for bank in BANKS] for i in range(17)}
+MERGED["xstaggers"] = ["xstart_stagger", "xstop_stagger"]
+MERGED.update({f"start_tap{k}": [f"start_tap{k}", f"stop_tap{k}"] for k in range(4)})
 
 
 class BenchError(RuntimeError):
@@ -26,12 +39,14 @@ class BenchError(RuntimeError):
 def schedule(pairs=PAIRS_NS, settle_ns=SETTLE_NS, gap_ns=GAP_NS, period_ns=PERIOD_NS, first_edge_ns=0.0):
     """Start and stop times (ns) for each pair, each start at its phase after a reference edge.
 
-    Reference edges cross half supply at first_edge_ns + k periods.
+    Reference edges cross half supply at first_edge_ns + k periods. Each start is the
+    first at its phase that is not earlier than settle_ns, or than gap_ns after the
+    stop before it.
     """
     times = []
     now = settle_ns
     for length, phase in pairs:
-        edge = first_edge_ns + np.ceil((now - first_edge_ns) / period_ns) * period_ns
+        edge = first_edge_ns + np.ceil((now - phase - first_edge_ns) / period_ns) * period_ns
         start = edge + phase
         times.append((start, start + length))
         now = start + length + gap_ns
@@ -103,13 +118,104 @@ def phase_errors(t, ph0, ph16, window):
     return last - nearest
 
 
-RAMP_NS = 10.0
-REF_DELAY_NS = 1.0
+def settled_phase_error(t, ph0, ph16, end, periods=AVERAGED_PERIODS):
+    """Mean phase error (s) of the last `periods` buffered ph16 edges before end."""
+    errors = phase_errors(t, ph0, ph16, (t[0], end))
+    # the last edge may lack the ph0 edge after it
+    errors = errors[:-1] if len(errors) > periods else errors
+    if len(errors) < periods:
+        raise BenchError(f"only {len(errors)} ph16 edges before {end * 1e9:.1f} ns")
+    return float(np.mean(errors[-periods:]))
+
+
+def largest(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise BenchError("no values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+STATE_LINE = re.compile(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
+
+
+def subckt_ports(text, name):
+    """Port names of subcircuit `name` in a SPICE netlist, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port.lower() for port in ports]
+    raise BenchError(f"no subcircuit {name}")
+
+
+def macro_state(text, ports, instance="xtop", skip=("rst_n",), merged=None):
+    """.ic lines for the whole macro from the state that ngspice's wrnodev wrote at the end of the lock run.
+
+    The lock deck names its nets and instances as circuits/listra.spice does, so a
+    port of the macro (ports) keeps its name, every other net goes under the macro's instance, and the
+    lock deck's own sources (nets ending in _source or _pin) are dropped. A node
+    of a merged instance is given to every instance that it stands for.
+    """
+    merged = MERGED if merged is None else merged
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = STATE_LINE.fullmatch(line)
+        if not match:
+            raise BenchError(f"unreadable state line: {line[:80]!r}")
+        name, value = match.group(1).lower(), match.group(2)
+        try:
+            float(value)
+        except ValueError as err:
+            raise BenchError(f"unreadable state value in {line[:80]!r}") from err
+        if name.endswith(("_source", "_pin")) or name in skip:
+            continue
+        if name in ports:
+            lines.append(f".ic v({name})={value}")
+            continue
+        head, _, rest = name.partition(".")
+        for target in merged.get(head, [head]):
+            node = f"{target}.{rest}" if rest else target
+            lines.append(f".ic v({instance}.{node})={value}")
+    if not any(line.startswith(f".ic v({instance}.vctrl)") for line in lines):
+        raise BenchError("the lock run's state holds no vctrl")
+    return "\n".join(lines) + "\n"
+
+
+def lock_end_ns(deck_text, period_ns=PERIOD_NS, first_edge_ns=1.0):
+    """The lock deck's stop time, which must be where a reference edge begins."""
+    match = re.search(r"^\s*tran\s+\S+\s+([0-9.]+)n\b", deck_text, re.MULTILINE)
+    if not match:
+        raise BenchError("the lock deck has no tran line in ns")
+    end = float(match.group(1))
+    if abs((end - first_edge_ns) / period_ns - round((end - first_edge_ns) / period_ns)) > 1e-9:
+        raise BenchError(f"the lock run ends at {end} ns, not where a reference edge begins")
+    return end
+
+
+def lock_deck(deck_text, header, netlist, root, state_file):
+    """The lock bench's deck as the convert bench's first run, writing the final state."""
+    lines = deck_text.splitlines()
+    if not lines or ".endc" not in deck_text:
+        raise BenchError("the lock deck has no title or no control section")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    body = body.replace(".endc", f"wrnodev {state_file}\n.endc", 1)
+    return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n"
+
+
 EDGE_NS = 0.05
 CODE_BITS = 14
 SIGNALS = {
     "start": "v(start)", "stop": "v(stop)", "done": "v(done)", "ready": "v(ready)",
-    "vctrl": "v(xtop.vctrl)", "idda": "i(vdda)",
+    "vctrl": "v(xtop.vctrl)", "idda": "i(vdda)", "hold": "v(xtop.xdll.hold)",
     "ph0p": "v(xtop.bph0p)", "ph0n": "v(xtop.bph0n)",
     "ph16p": "v(xtop.bph16p)", "ph16n": "v(xtop.bph16n)",
     **{f"code{k}": f"v(code{k})" for k in range(CODE_BITS)},
@@ -137,13 +243,23 @@ def fill_deck(template, values):
     return text
 
 
+def log_errors(text):
+    """Error lines of an ngspice log, and the warnings that void a run of this bench.
+
+    An initial condition on a node that the deck lacks is only a warning to ngspice,
+    but it leaves that node of the handed-over state at 0 V.
+    """
+    return [line for line in text.splitlines()
+            if line.lstrip().lower().startswith("error") or "ic on non-existent node" in line.lower()]
+
+
 def run_ngspice(deck, workdir):
     log = workdir / (deck.stem + ".log")
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
                                 stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = log_errors(text)
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): {errors[:5]}")
     return text
@@ -182,43 +298,64 @@ def report(t, run, times, vdd):
 
     ph0 = run["ph0p"] - run["ph0n"]
     ph16 = run["ph16p"] - run["ph16n"]
-    locked = phase_errors(t, ph0, ph16, (start_edges[0] - 40e-9, start_edges[0] - 1e-9))
+    locked = settled_phase_error(t, ph0, ph16, start_edges[0] - 1e-9)
     print(f"Locked before the first start: vctrl {np.interp(start_edges[0], t, run['vctrl']):.4f} V, "
-          f"phase error {np.mean(locked) * 1e12:.1f} ps")
-    worst_phase = 0.0
-    for index, (length, code, error, start, done) in enumerate(
-            zip(true_s, codes, errors, start_edges, done_edges), start=1):
+          f"phase error {locked * 1e12:.1f} ps")
+    during_all, fired_all = [], []
+    for index, (length, code, error, start, stop, done) in enumerate(
+            zip(true_s, codes, errors, start_edges, stop_edges, done_edges), start=1):
         during = phase_errors(t, ph0, ph16, (start, done))
-        worst = float(during[np.argmax(np.abs(during))])
-        worst_phase = worst if abs(worst) > abs(worst_phase) else worst_phase
+        fired = phase_errors(t, ph0, ph16, (stop + 1e-9, done))
+        during_all.extend(during)
+        fired_all.extend(fired)
         print(f"Pair {index}: {length * 1e9:.4f} ns reads code {code} ({code * STEP_PS / 1000:.4f} ns), "
-              f"error {error:.1f} ps, phase error up to {worst * 1e12:.1f} ps")
+              f"error {error:.1f} ps, phase error up to {largest(during) * 1e12:.1f} ps")
         print(f"pair{index}_code = {code}")
     print(f"raw_error_ps = {raw:.2f}")
     print(f"interval_error_ps = {spread:.2f}")
-    print(f"locked_phase_error_ps = {np.mean(locked) * 1e12:.2f}")
-    print(f"conversion_phase_error_ps = {worst_phase * 1e12:.2f}")
+    print(f"mean_error_ps = {np.mean(errors):.2f}")
+    print(f"locked_phase_error_ps = {locked * 1e12:.2f}")
+    print(f"conversion_phase_error_ps = {largest(during_all) * 1e12:.2f}")
+    print(f"fired_phase_error_ps = {largest(fired_all) * 1e12:.2f}")
 
-    quiet = (start_edges[0] - 30e-9, start_edges[0] - 2e-9)
+    quiet = (start_edges[0] - AVERAGED_PERIODS * PERIOD_NS * 1e-9, start_edges[0] - 2e-9)
     busy = (start_edges[0] - 2e-9, t[-1])
     power, idle = conversion_power(t, -run["idda"], vdd, quiet, busy, len(times))
     print(f"power_vdda_idle_mw = {idle * 1e3:.4f}")
-    return power
+    return power, locked
+
+
+def lock_run(root, workdir):
+    """First run: the DLL from power-up with the macro's loads. Returns its end (ns) and locked phase error (s)."""
+    text = (root / "benches" / "lock.sp").read_text()
+    end_ns = lock_end_ns(text)
+    deck = workdir / "lock.sp"
+    deck.write_text(lock_deck(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root,
+                              "lock_state.ic"))
+    run_ngspice(deck, workdir)
+    t, loop, phases = lock.read_run(workdir)
+    error = settled_phase_error(t, phases["bph0p"] - phases["bph0n"], loop["bph16p"] - loop["bph16n"], t[-1])
+    print(f"Lock run: vctrl {loop['vctrl'][-1]:.4f} V at {end_ns:.0f} ns, phase error {error * 1e12:.1f} ps")
+    return end_ns, error
 
 
 def main():
     root = Path.cwd()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDDA"])
-    times = schedule(first_edge_ns=REF_DELAY_NS + EDGE_NS / 2)
-    stop_ns = times[-1][1] + GAP_NS
 
+    _, lock_error = lock_run(root, workdir)
+    ports = subckt_ports((root / "circuits" / "listra.spice").read_text(), "listra")
+    state = macro_state((workdir / "lock_state.ic").read_text(), ports)
+    (workdir / "macro_state.ic").write_text(state)
+
+    times = schedule(first_edge_ns=EDGE_NS / 2)
+    stop_ns = times[-1][1] + GAP_NS
     logic = (root / "circuits" / "listra_logic.spice").read_text().replace("$ROOT", str(root))
     (workdir / "listra_logic.spice").write_text(logic)
     deck = fill_deck((root / "benches" / "convert.sp").read_text(), {
         "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "ROOT": root, "LOGIC": workdir / "listra_logic.spice",
-        "RAMP_NS": RAMP_NS, "REF_DELAY_NS": REF_DELAY_NS,
+        "ROOT": root, "LOGIC": workdir / "listra_logic.spice", "STATE": workdir / "macro_state.ic",
         "START_PWL": pwl_for([start for start, _ in times]),
         "STOP_PWL": pwl_for([stop for _, stop in times]),
         "STOP_NS": f"{stop_ns:.1f}", "SAVE": " ".join(SIGNALS.values()), "OUTPUT": "convert.txt"})
@@ -226,8 +363,9 @@ def main():
     run_ngspice(workdir / "convert.sp", workdir)
     t, run = wave.read_wrdata(workdir / "convert.txt", list(SIGNALS))
 
-    power = report(t, run, times, vdd)
-    logic = logic_power(workdir / "logic_power")
+    power, locked = report(t, run, times, vdd)
+    print(f"lock_phase_error_ps = {lock_error * 1e12:.2f}")
+    print(f"locked_phase_difference_ps = {(locked - lock_error) * 1e12:.2f}")
     logic = logic_power(workdir / "logic_power")
     print(f"power_vdda_mw = {power * 1e3:.4f}")
     print(f"power_logic_mw = {logic:.4f}")

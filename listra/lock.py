@@ -9,11 +9,10 @@ import numpy as np
 from listra.wave import WaveError, crossings, differential_crossings, read_wrdata
 
 PHASES = 16
-LOOP_NAMES = ["vdda", "vctrl", "fire", "ph16", "bph16p", "bph16n", "up", "dn", "hold"]
+LOOP_NAMES = ["vdda", "vctrl", "ph16", "bph16p", "bph16n", "up", "dn", "hold", "locked"]
 PHASE_NAMES = [f"bph{i}{side}" for i in range(PHASES) for side in "pn"]
 SETTLE_BAND = 10e-12
 AVERAGED_PERIODS = 8
-FIRED_PERIODS = 8
 
 
 def phase_rises(t, phases):
@@ -82,14 +81,6 @@ def overlap_width(t, up, dn, level, start, end):
     return float(np.mean(widths))
 
 
-def largest(values):
-    """The value of largest magnitude, sign kept."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise WaveError("no values")
-    return float(values[np.argmax(np.abs(values))])
-
-
 def measure_lock(t, loop, phases):
     supply = float(np.max(loop["vdda"]))
     level = supply / 2
@@ -103,33 +94,31 @@ def measure_lock(t, loop, phases):
     if len(line_out) == 0:
         raise WaveError("no edge out of ph16")
 
-    fired = crossings(t, loop["fire"], level, "rise")
-    if len(fired) == 0:
-        raise WaveError("the banks never fire")
-    fire = fired[0]
-
     rises = phase_rises(t, {**phases, "bph16p": loop["bph16p"], "bph16n": loop["bph16n"]})
-    before = periods(rises, fire)
-    if len(before) < AVERAGED_PERIODS + 1:
-        raise WaveError(f"only {len(before)} periods before the banks fire")
-    errors = np.array([arrivals[-1] - next_ph0 for arrivals, next_ph0 in before])
+    entries = periods(rises, t[-1])
+    if len(entries) < AVERAGED_PERIODS + 1:
+        raise WaveError(f"only {len(entries)} whole periods in the run")
+    errors = np.array([arrivals[-1] - next_ph0 for arrivals, next_ph0 in entries])
     settled = float(np.mean(errors[-AVERAGED_PERIODS:]))
     outside = np.nonzero(np.abs(errors - settled) > SETTLE_BAND)[0]
     first = outside[-1] + 1 if len(outside) else 0
-    if first >= len(before):
-        raise WaveError("the phase error never settles")
-    lock_edge = before[first][1]
+    if first > len(entries) - AVERAGED_PERIODS:
+        raise WaveError("the phase error has not settled before the last periods of the run")
+    lock_edge = entries[first][1]
 
-    last = before[-AVERAGED_PERIODS:]
-    arrivals, next_ph0 = before[-1]
+    last = entries[-AVERAGED_PERIODS:]
+    arrivals, next_ph0 = entries[-1]
     locked_periods = (arrivals[-1] - arrivals[0]) / (next_ph0 - arrivals[0])
     dnl, inl = slot_errors(last)
-    overlap = overlap_width(t, loop["up"], loop["dn"], level, last[0][0][0], fire)
+    overlap = overlap_width(t, loop["up"], loop["dn"], level, last[0][0][0], t[-1])
 
-    after = [entry for entry in periods(rises, t[-1]) if entry[0][0] >= fire]
-    if len(after) < FIRED_PERIODS:
-        raise WaveError(f"only {len(after)} periods after the banks fire")
-    fired_errors = [arrivals[-1] - next_ph0 for arrivals, next_ph0 in after[:FIRED_PERIODS]]
+    # locked: its first rise after the supply, against the lock edge, in periods
+    period = float(np.mean([next_ph0 - arrivals[0] for arrivals, next_ph0 in last]))
+    locked_rise = crossings(t, loop["locked"], level, "rise")
+    locked_rise = locked_rise[locked_rise >= t90]
+    if len(locked_rise) == 0:
+        raise WaveError("locked never rises")
+    locked_fall = crossings(t, loop["locked"], level, "fall")
 
     return {
         "startup_ns": (line_out[0] - t90) * 1e9,
@@ -139,8 +128,15 @@ def measure_lock(t, loop, phases):
         "slot_dnl_ps": float(np.max(np.abs(dnl))) * 1e12,
         "slot_inl_ps": float(np.max(np.abs(inl))) * 1e12,
         "overlap_ps": overlap * 1e12,
-        "fired_phase_error_ps": largest(fired_errors) * 1e12,
+        "locked_delay_periods": (locked_rise[0] - lock_edge) / period,
+        "locked_drops": int(np.sum(locked_fall > locked_rise[0])),
     }
+
+
+def line_inl(entries):
+    """INL of the line's own sixteen slots, ph0 to ph16, against their mean, so without the phase error."""
+    widths = np.mean([np.diff(arrivals) for arrivals, _ in entries], axis=0)
+    return np.cumsum(widths - np.mean(widths))
 
 
 def measure_mismatch(t, loop, phases):
@@ -148,8 +144,14 @@ def measure_mismatch(t, loop, phases):
     entries = periods(rises, t[-1])
     if len(entries) < AVERAGED_PERIODS:
         raise WaveError(f"only {len(entries)} whole periods")
-    _, inl = slot_errors(entries[-AVERAGED_PERIODS:])
-    return {"slot_inl_ps": float(np.max(np.abs(inl))) * 1e12}
+    last = entries[-AVERAGED_PERIODS:]
+    _, inl = slot_errors(last)
+    errors = [arrivals[-1] - next_ph0 for arrivals, next_ph0 in last]
+    return {
+        "slot_inl_ps": float(np.max(np.abs(inl))) * 1e12,
+        "line_inl_ps": float(np.max(np.abs(line_inl(last)))) * 1e12,
+        "phase_error_ps": float(np.mean(errors)) * 1e12,
+    }
 
 
 def read_run(folder):

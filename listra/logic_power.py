@@ -45,14 +45,14 @@ LATCH_NS = 0.4
 CLEAR_NS = 0.6
 
 # Run plan, in reference periods. Windows start 0.5 ns before a rising edge.
-# ready rises on edge 19, after the logic's start-up wait.
+# locked is high throughout, and ready rises on edge 5, after the logic's start-up wait.
 IDLE_FROM = 20
 IDLE_PERIODS = 8
 CONVERSION_PERIODS = 24
 START_AFTER_EDGE_NS = 0.1
 INTERVAL_NS = 9.7
 # Rising edge, counted from the start's own edge, on which arm falls
-ARM_FALL_EDGE = 13
+ARM_FALL_EDGE = 5
 
 # The latches held an earlier conversion four slots away, which toggles
 # eight of the sixteen latches of a bank, the mean over all positions.
@@ -323,7 +323,7 @@ def plan():
 
 def input_events(times):
     """Initial level and (time, level) changes of every input, as the front end would drive them."""
-    events = {"rst_n": (0, [(RESET_RELEASE_NS, 1)]), "raw": (0, []),
+    events = {"rst_n": (0, [(RESET_RELEASE_NS, 1)]), "raw": (0, []), "locked": (1, []),
               "start_tap": (0, [(times["start"], 1), (times["clear"], 0)]),
               "stop_tap": (0, [(times["stop"], 1), (times["clear"], 0)])}
     for edge, name in ((times["start"], "start_q"), (times["stop"], "stop_q")):
@@ -339,10 +339,10 @@ def input_events(times):
 def testbench(times):
     """Icarus testbench that drives the plan, dumps the logic's nets and prints its outputs."""
     lines = ["`timescale 1ns / 1ps", "module power_bench;",
-             "    reg clk_ref = 0, rst_n, raw, start_tap, stop_tap;",
+             "    reg clk_ref = 0, rst_n, raw, locked, start_tap, stop_tap;",
              "    reg [63:0] start_q, stop_q;",
              "    wire arm, done, overflow, ready;", "    wire [13:0] code;",
-             "    listra_logic dut (.clk_ref, .rst_n, .raw, .start_tap, .stop_tap, .start_q, .stop_q,",
+             "    listra_logic dut (.clk_ref, .rst_n, .raw, .locked, .start_tap, .stop_tap, .start_q, .stop_q,",
              "                      .arm, .code, .done, .overflow, .ready);",
              f"    always #{PERIOD_NS / 2} clk_ref = ~clk_ref;", "    initial begin"]
     events = input_events(times)

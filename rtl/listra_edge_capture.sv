@@ -1,77 +1,54 @@
-// Period count of a bank 0 tap, taken on both edges of clk_ref
+// Synchronisers of a bank 0 tap on both edges of clk_ref
 `timescale 1ns / 1ps
 
-// seen and seen_fall sample the asynchronous tap on the rising and the falling
-// edge, and a second flip-flop behind each resolves metastability. The falling
-// flag then crosses to the rising edge. Each count register loads once, from
-// load_clock, on the rising edge after its flag first shows the tap. Both read
-// two periods more than the counter held when their edge first sampled the tap,
-// and since the offset is common it cancels in the difference of two edges.
+// seen samples the asynchronous tap on the rising edge of clk_ref and seen_fall on the
+// falling edge. Only these two sit on clk_ref itself, next to the tap. sync resolves seen,
+// and fall_sync, half a period after seen_fall, resolves that, both on sync_clock, the
+// control's copy of clk_ref. early holds fall_sync as it was on the edge where seen first
+// showed the tap, which tells whether the falling edge half a period before that rising
+// edge had already seen the tap. It stays frozen while sync is high.
 module listra_edge_capture (
-    input  logic       clk_ref,
-    input  logic       load_clock,
-    input  logic       rst_n,
-    input  logic       tap,
-    input  logic [7:0] count,
-    output logic       sync,
-    output logic       clear,
-    output logic       load,
-    output logic [7:0] rise_count,
-    output logic [7:0] fall_count
+    input  logic clk_ref,
+    input  logic sync_clock,
+    input  logic rst_n,
+    input  logic tap,
+    output logic sync,
+    output logic clear,
+    output logic early
 );
 
-    logic seen, rise_held;
-    logic seen_fall, fall_sync, fall_pending, fall_taken, fall_done;
-    logic rise_load, fall_load;
+    logic seen, seen_fall, fall_sync, sync_held;
 
-    // Rising-edge flags
+    // Samples of the tap
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            seen         <= 1'b0;
-            sync         <= 1'b0;
-            rise_held    <= 1'b0;
-            fall_pending <= 1'b0;
-            fall_taken   <= 1'b0;
-            fall_done    <= 1'b0;
-        end else begin
-            seen         <= tap;
-            sync         <= seen;
-            rise_held    <= sync;
-            fall_pending <= seen_fall | fall_sync;
-            fall_taken   <= fall_sync;
-            fall_done    <= fall_taken;
-        end
+        if (!rst_n) seen <= 1'b0;
+        else seen <= tap;
     end
 
-    // Falling-edge flags
     always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) seen_fall <= 1'b0;
+        else seen_fall <= tap;
+    end
+
+    // Synchronised flags
+    always_ff @(posedge sync_clock or negedge rst_n) begin
         if (!rst_n) begin
-            seen_fall <= 1'b0;
+            sync      <= 1'b0;
+            sync_held <= 1'b0;
             fall_sync <= 1'b0;
+            early     <= 1'b0;
         end else begin
-            seen_fall <= tap;
+            sync      <= seen;
+            sync_held <= sync;
             fall_sync <= seen_fall;
+            if (!sync) early <= fall_sync;
         end
     end
 
-    // Only rising-edge flops drive the loads and clear, which keeps the
-    // falling-edge flops off any half-period path with logic. At power-up the
-    // stagger chains can pulse a tap while the catch is cleared, so clear also
-    // waits for fall_pending, the rising-edge copy of the falling-edge flags.
-    assign rise_load = sync & ~rise_held;
-    assign fall_load = fall_taken & ~fall_done;
-    assign load      = rise_load | fall_load;
-    assign clear     = ~(seen | sync | rise_held | fall_pending | fall_taken | fall_done);
-
-    // Count registers
-    always_ff @(posedge load_clock or negedge rst_n) begin
-        if (!rst_n) begin
-            rise_count <= 8'd0;
-            fall_count <= 8'd0;
-        end else begin
-            if (rise_load) rise_count <= count;
-            if (fall_load) fall_count <= count;
-        end
-    end
+    // A tap that only the falling edge saw never reaches the control, so the
+    // rising flags alone say whether the catch is empty. clear reads only
+    // synchronised flags, and once it is high after the catch was disarmed,
+    // the tap has been low for two periods.
+    assign clear = ~(sync | sync_held);
 
 endmodule

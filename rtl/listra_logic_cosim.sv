@@ -1,11 +1,11 @@
 // listra_logic for d_cosim in ngspice, with its pins gathered into vectors
 `timescale 1ps / 1ps
 
-// The Icarus shim of d_cosim carries at most 32 bits a port, so the 133 inputs
+// The Icarus shim of d_cosim carries at most 32 bits a port, so the 134 inputs
 // come in five vectors. Each port takes the next nodes of the d_cosim list,
 // the first node in its top bit.
 module listra_logic_cosim (
-    input  logic [4:0]  controls,
+    input  logic [5:0]  controls,
     input  logic [31:0] start_low,
     input  logic [31:0] start_high,
     input  logic [31:0] stop_low,
@@ -28,9 +28,10 @@ module listra_logic_cosim (
     end
 
     listra_logic logic_core (
-        .clk_ref  (controls[4]),
-        .rst_n    (controls[3]),
-        .raw      (controls[2]),
+        .clk_ref  (controls[5]),
+        .rst_n    (controls[4]),
+        .raw      (controls[3]),
+        .locked   (controls[2]),
         .start_tap(controls[1]),
         .stop_tap (controls[0]),
         .start_q,

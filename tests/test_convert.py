@@ -133,7 +133,7 @@ def synthetic_run(codes, ready_high=True, phase_ps=5.0):
     bits = [np.zeros_like(t) for _ in range(convert.CODE_BITS)]
     for index, ((start, stop), code) in enumerate(zip(times, codes)):
         finish = times[index + 1][0] if index + 1 < len(times) else t[-1] * 1e9 + 1
-        window = (t >= (stop + 60) * 1e-9) & (t < finish * 1e-9)
+        window = (t >= (stop + 30) * 1e-9) & (t < finish * 1e-9)
         done[window] = high
         for bit in range(convert.CODE_BITS):
             bits[bit][window] = high * ((code >> bit) & 1)
@@ -154,12 +154,125 @@ def synthetic_run(codes, ready_high=True, phase_ps=5.0):
 def test_report_of_a_whole_run(capsys):
     ideal = [round(length / 0.0625) for length, _ in convert.PAIRS_NS]
     t, run, times = synthetic_run(ideal)
-    power = convert.report(t, run, times, 1.8)
+    power, locked = convert.report(t, run, times, 1.8)
     figures = wave.parse_figures(capsys.readouterr().out)
     assert [figures[f"pair{k}_code"] for k in range(1, 5)] == ideal
     assert figures["raw_error_ps"] < 32
+    # the run is sampled every 5 ps, so edges are known to 5 ps
     assert figures["conversion_phase_error_ps"] == pytest.approx(5.0, abs=6)
+    assert figures["fired_phase_error_ps"] == pytest.approx(5.0, abs=6)
+    assert locked == pytest.approx(5e-12, abs=6e-12)
+    assert figures["locked_phase_error_ps"] == pytest.approx(5.0, abs=6)
     assert power == pytest.approx(1.8e-3, rel=1e-3)
+
+
+def test_mean_error_keeps_its_sign(capsys):
+    ideal = [round(length / 0.0625) for length, _ in convert.PAIRS_NS]
+    t, run, times = synthetic_run([code - 2 for code in ideal])
+    convert.report(t, run, times, 1.8)
+    figures = wave.parse_figures(capsys.readouterr().out)
+    # every code two steps short, so the mean error is near -125 ps
+    assert figures["mean_error_ps"] == pytest.approx(-125.0, abs=32)
+    assert figures["interval_error_ps"] < 32
+
+
+@pytest.mark.parametrize("first, second, worst", [(30.0, -45.0, -45.0), (-45.0, 30.0, -45.0), (25.0, 5.0, 25.0)])
+def test_fired_error_keeps_the_largest_with_its_sign(capsys, first, second, worst):
+    ideal = [round(length / 0.0625) for length, _ in convert.PAIRS_NS]
+    t, run, times = synthetic_run(ideal, phase_ps=0.0)
+    high = 1.8
+    # ph16 late by `first` after the second pair's stop and by `second` after the fourth's
+    for (stop, error) in ((times[1][1], first), (times[3][1], second)):
+        edge = 1.025 + 4 * np.ceil((stop + 5 - 1.025) / 4)
+        window = (t >= (edge + error * 1e-3) * 1e-9) & (t < (edge + 2.0 + error * 1e-3) * 1e-9)
+        plain = (t >= edge * 1e-9) & (t < (edge + 2.0) * 1e-9)
+        run["ph16p"][plain] = 0.0
+        run["ph16p"][window] = high
+        run["ph16n"] = high - run["ph16p"]
+    convert.report(t, run, times, 1.8)
+    figures = wave.parse_figures(capsys.readouterr().out)
+    assert figures["fired_phase_error_ps"] == pytest.approx(worst, abs=6)
+    assert figures["conversion_phase_error_ps"] == pytest.approx(worst, abs=6)
+
+
+def test_settled_phase_error_is_a_mean_of_the_last_edges():
+    t = np.arange(0, 60e-9, 1e-12)
+    ph0 = square(t, [0.5 + 4 * k for k in range(16)])
+    # ph16 early by 30 ps for the first edges, 10 ps late for the last ten
+    ph16 = square(t, [4.5 + 4 * k + (-0.03 if k < 4 else 0.01) for k in range(14)])
+    assert convert.settled_phase_error(t, ph0, ph16, 58e-9) == pytest.approx(10e-12, abs=1e-12)
+    with pytest.raises(convert.BenchError):
+        convert.settled_phase_error(t, ph0, ph16, 20e-9)
+
+
+PORTS = ["vdda", "vccd", "vss", "ref_clk", "rst_n", "locked"]
+
+
+def test_ports_of_the_top_level_are_read_with_continuations():
+    text = "* top\n.subckt listra vdda vccd vss\n+ done Ready\n+ locked\nX1 a b c\n.ends\n"
+    assert convert.subckt_ports(text, "listra") == ["vdda", "vccd", "vss", "done", "ready", "locked"]
+    with pytest.raises(convert.BenchError):
+        convert.subckt_ports(text, "other")
+
+
+def test_state_maps_ports_and_inner_nets():
+    text = """* Intermediate Transient Solution
+* Recorded at simulation time: 3.01e-07
+.ic v(vdda) = 1.79
+.ic v(vdda_pin) = 1.8
+.ic v(ref_source) = 0
+.ic v(rst_n) = 1.8
+.ic v(vctrl) = 0.874
+.ic v(xdll.xbias.timer) = 1.6
+.ic v(xstart_bank0.x3.xp) = 1.8
+.ic v(locked) = 1.79
+"""
+    state = convert.macro_state(text, PORTS).splitlines()
+    assert state == [".ic v(vdda)=1.79", ".ic v(xtop.vctrl)=0.874", ".ic v(xtop.xdll.xbias.timer)=1.6",
+                     ".ic v(xtop.xstart_bank0.x3.xp)=1.8", ".ic v(locked)=1.79"]
+
+
+def test_state_of_a_merged_load_goes_to_every_bank():
+    state = convert.macro_state(".ic v(vctrl) = 0.87\n.ic v(xloads5.tail) = 1.1\n.ic v(xloads6.tail) = 1.2\n", PORTS)
+    tails = [line for line in state.splitlines() if "tail" in line]
+    assert len(tails) == 16
+    assert ".ic v(xtop.xstart_bank0.x5.tail)=1.1" in tails
+    assert ".ic v(xtop.xstop_bank3.x5.tail)=1.1" in tails
+    assert ".ic v(xtop.xstop_bank3.x6.tail)=1.2" in tails
+
+
+def test_state_of_the_merged_chains_goes_to_both():
+    state = convert.macro_state(".ic v(vctrl) = 0.87\n.ic v(xstaggers.vbps) = 0.9\n.ic v(start_tap2) = 0.01\n", PORTS)
+    lines = state.splitlines()
+    assert ".ic v(xtop.xstart_stagger.vbps)=0.9" in lines
+    assert ".ic v(xtop.xstop_stagger.vbps)=0.9" in lines
+    assert ".ic v(xtop.start_tap2)=0.01" in lines
+    assert ".ic v(xtop.stop_tap2)=0.01" in lines
+
+
+def test_state_must_hold_vctrl_and_read_cleanly():
+    with pytest.raises(convert.BenchError):
+        convert.macro_state(".ic v(vdda) = 1.8\n", PORTS)
+    with pytest.raises(convert.BenchError):
+        convert.macro_state(".ic v(vctrl) = 0.87\n.ic v(xdll.hold) = abc\n", PORTS)
+    with pytest.raises(convert.BenchError):
+        convert.macro_state(".ic v(vctrl) = 0.87\nvdda 1.8\n", PORTS)
+
+
+def test_lock_end_must_meet_a_reference_edge():
+    assert convert.lock_end_ns("title\n.control\ntran 50p 301n\n.endc\n") == pytest.approx(301.0)
+    with pytest.raises(convert.BenchError):
+        convert.lock_end_ns("title\n.control\ntran 50p 300n\n.endc\n")
+    with pytest.raises(convert.BenchError):
+        convert.lock_end_ns("title\n.control\nop\n.endc\n")
+
+
+def test_lock_deck_gets_models_and_writes_its_state():
+    deck = convert.lock_deck("LISTRA lock\n.include \"$ROOT/x.spice\"\n.control\ntran 50p 301n\n.endc\n.end\n",
+                             "/h.spice", "/n.spice", "/root", "state.ic")
+    lines = deck.splitlines()
+    assert lines[:4] == ["LISTRA lock", ".include \"/h.spice\"", ".include \"/n.spice\"", ".include \"/root/x.spice\""]
+    assert lines.index("wrnodev state.ic") == lines.index(".endc") - 1
 
 
 def test_report_fails_when_ready_is_low():
@@ -173,3 +286,10 @@ def test_report_fails_on_a_missing_done():
     run["done"][t > times[2][1] * 1e-9] = 0.0
     with pytest.raises(convert.BenchError):
         convert.report(t, run, times, 1.8)
+
+
+def test_log_errors_include_a_lost_initial_condition():
+    log = "Warning: redefinition of .subckt x, ignored\nWarning : IC on non-existent node - xtop.locked, ignored\n"
+    assert len(convert.log_errors(log)) == 1
+    assert convert.log_errors("Error: time reversal (1->0.9) in Icarus Shim VPI!\n")
+    assert convert.log_errors("Note: Simulation executed from .control section\n") == []

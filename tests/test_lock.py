@@ -12,21 +12,24 @@ FIRST_EDGE = 12e-9
 class Run:
     """Piecewise-linear waveforms of a locked line, written as ngspice wrdata files."""
 
-    def __init__(self, periods=40, fire_period=30, settled=7e-12, slot_offsets=None, fired_kick=None,
-                 overlap=125e-12):
+    def __init__(self, periods=40, settled=7e-12, slot_offsets=None, overlap=125e-12, late_kick=None,
+                 locked_period=12, locked_drop=None):
         self.periods = periods
         self.signals = {name: [(0.0, 0.0)] for name in lock.LOOP_NAMES + lock.PHASE_NAMES}
         self.signals["vdda"] = [(0.0, 0.0), (10e-9, SUPPLY)]
         self.signals["vctrl"] = [(0.0, 0.9)]
         self.signals["hold"] = [(0.0, 0.0)]
+        self.locked_at = FIRST_EDGE + locked_period * PERIOD + 0.5e-9
+        self.signals["locked"] = [(0.0, 0.0), (self.locked_at - EDGE / 2, 0.0), (self.locked_at + EDGE / 2, SUPPLY)]
+        if locked_drop is not None:
+            drop = FIRST_EDGE + locked_drop * PERIOD + 0.5e-9
+            self.signals["locked"] += [(drop - EDGE / 2, SUPPLY), (drop + EDGE / 2, 0.0)]
         offsets = np.zeros(16) if slot_offsets is None else np.asarray(slot_offsets, dtype=float)
-        kicks = fired_kick or {}
-        self.fire = FIRST_EDGE + fire_period * PERIOD + 1e-9
-        self.signals["fire"] = [(0.0, 0.0), (self.fire, 0.0), (self.fire + EDGE, SUPPLY)]
         for n in range(periods):
             start = FIRST_EDGE + n * PERIOD
             error = settled if n >= 6 else -1e-9 * 0.5 ** n
-            error += kicks.get(n - fire_period - 1, 0.0)
+            if late_kick is not None and n == periods - late_kick:
+                error += 40e-12
             widths = PERIOD / 16 + offsets[:15]
             arrivals = start + np.concatenate([[0.0], np.cumsum(widths)])
             for i in range(16):
@@ -98,13 +101,32 @@ def test_known_lock(tmp_path):
     assert found["overlap_ps"] == pytest.approx(125.0, abs=0.5)
     # first ph16 edge: one period less the 1 ns start error, 20 ps after the buffered one
     assert found["startup_ns"] == pytest.approx((FIRST_EDGE + PERIOD - 1e-9 + 20e-12 - 9e-9) * 1e9, abs=0.01)
-    assert found["fired_phase_error_ps"] == pytest.approx(7.0, abs=0.2)
 
 
 def test_lock_time_counts_to_the_settled_edge(tmp_path):
     found = figures(Run().write(tmp_path))
     # period 6 is the first within 10 ps; its comparison ends on ph0 edge 7
     assert found["lock_ns"] == pytest.approx((FIRST_EDGE + 7 * PERIOD - 9e-9) * 1e9, abs=0.01)
+
+
+@pytest.mark.parametrize("rise, delay", [(12, 5.125), (3, -3.875)])
+def test_locked_counts_periods_from_the_lock_edge(tmp_path, rise, delay):
+    # lock edge at ph0 edge 7; locked rises half a nanosecond after ph0 edge `rise`
+    found = figures(Run(locked_period=rise).write(tmp_path))
+    assert found["locked_delay_periods"] == pytest.approx(delay, abs=0.01)
+    assert found["locked_drops"] == 0
+
+
+def test_locked_drops_are_counted(tmp_path):
+    found = figures(Run(locked_drop=20).write(tmp_path))
+    assert found["locked_drops"] == 1
+
+
+def test_locked_that_never_rises_fails(tmp_path):
+    run = Run()
+    run.signals["locked"] = [(0.0, 0.0)]
+    run.write(tmp_path)
+    assert lock.main([str(tmp_path)]) == 1
 
 
 def test_slow_line_gives_positive_error_and_fast_negative(tmp_path):
@@ -127,19 +149,25 @@ def test_worst_slot_in_either_order(tmp_path, first, second):
     assert found["slot_inl_ps"] == pytest.approx(max(abs(first), abs(first + second)) * 1e12, abs=0.3)
 
 
-@pytest.mark.parametrize("kicks, worst", [({1: -40e-12, 4: 18e-12}, -33.0), ({1: 18e-12, 4: -40e-12}, -33.0),
-                                          ({2: 25e-12, 5: -10e-12}, 32.0)])
-def test_fired_error_keeps_the_largest_with_its_sign(tmp_path, kicks, worst):
-    found = figures(Run(fired_kick=kicks).write(tmp_path))
-    assert found["fired_phase_error_ps"] == pytest.approx(worst, abs=0.3)
-
-
-def test_mismatch_reports_inl_only(tmp_path):
+def test_mismatch_reports_inl_and_phase_error(tmp_path):
     offsets = np.zeros(16)
     offsets[0] = 16e-12
-    found = figures(Run(slot_offsets=offsets).write(tmp_path), "--mismatch")
-    assert list(found) == ["slot_inl_ps"]
+    found = figures(Run(slot_offsets=offsets, settled=-9e-12).write(tmp_path), "--mismatch")
+    assert list(found) == ["slot_inl_ps", "line_inl_ps", "phase_error_ps"]
     assert found["slot_inl_ps"] == pytest.approx(16.0, abs=0.3)
+    assert found["phase_error_ps"] == pytest.approx(-9.0, abs=0.2)
+    # the line's own slots: slot 0 is 16 ps long, slot 15 takes the 9 ps early
+    # ph16 and the 16 ps, so their mean is 9/16 ps short and the INL reaches
+    # 16 + 15 x 9/16 ps at ph15
+    assert found["line_inl_ps"] == pytest.approx(16.0 + 15 * 9.0 / 16, abs=0.3)
+
+
+def test_line_inl_leaves_out_a_uniform_phase_error(tmp_path):
+    # every element 1 ps slow: ph16 16 ps late, the line itself even
+    found = figures(Run(settled=16e-12, slot_offsets=np.full(16, 1e-12)).write(tmp_path), "--mismatch")
+    assert found["line_inl_ps"] == pytest.approx(0.0, abs=0.3)
+    assert found["slot_inl_ps"] == pytest.approx(15.0, abs=0.3)
+    assert found["phase_error_ps"] == pytest.approx(16.0, abs=0.2)
 
 
 def test_missing_run_fails(tmp_path, capsys):
@@ -154,10 +182,14 @@ def test_garbled_run_fails(tmp_path, capsys):
     assert lock.main(["--mismatch", str(tmp_path)]) == 1
 
 
-def test_no_fire_fails(tmp_path):
-    run = Run()
-    run.signals["fire"] = [(0.0, 0.0)]
-    run.write(tmp_path)
+def test_unsettled_end_fails(tmp_path):
+    # a 40 ps kick three periods before the end lies inside the averaged periods
+    Run(late_kick=3).write(tmp_path)
+    assert lock.main([str(tmp_path)]) == 1
+
+
+def test_short_run_fails(tmp_path):
+    Run(periods=8).write(tmp_path)
     assert lock.main([str(tmp_path)]) == 1
 
 
@@ -166,5 +198,5 @@ def test_prints_figures(tmp_path, capsys):
     assert lock.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     for name in ("startup_ns", "lock_ns", "locked_periods", "phase_error_ps", "slot_dnl_ps", "slot_inl_ps",
-                 "overlap_ps", "fired_phase_error_ps"):
+                 "overlap_ps", "locked_delay_periods", "locked_drops"):
         assert f"{name} = " in out

@@ -132,3 +132,13 @@ def test_gated_flop_is_charged_only_its_pulses():
     idle, conversion, _ = power.logic_power(energies, counts, {"f1": "flop"}, times, 1.8, clocked=clocked)
     assert idle == pytest.approx(0.0)
     assert conversion == pytest.approx(3 * 20e-15)
+
+
+def test_plan_clears_the_taps_after_the_stop():
+    times = power.plan()
+    # start 0.1 ns after edge 28, stop 9.7 ns later, taps clear 0.6 ns after edge 33
+    assert times["stop"] == pytest.approx(123.8)
+    assert times["clear"] - times["stop"] == pytest.approx(10.8)
+    events = power.input_events(times)
+    assert events["locked"] == (1, [])
+    assert events["stop_tap"] == (0, [(times["stop"], 1), (times["clear"], 0)])

@@ -7,6 +7,7 @@ module tb_reset;
     logic        stop = 1'b0;
     logic        rst_n = 1'b1;
     logic        raw = 1'b0;
+    logic        locked = 1'b1;
     logic        clk_ref, start_tap, stop_tap, arm, done, overflow, ready;
     logic [63:0] start_q, stop_q;
     logic [13:0] code;

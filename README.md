@@ -2,7 +2,7 @@
 
 LISTRA is a time-to-digital converter hard macro on SKY130 at 1.8 V, for the timestamp unit of switch and optical-PHY chips. It measures the interval from a start edge to a stop edge, up to about 1 us, against a 250 MHz reference and reports it in 62.5 ps steps. The target is 35 ps rms single-shot precision, linearity with no per-part lookup table, and a pump trim that a production tester sets in one pass.
 
-The converter is a Nutt-method interpolator. A free-running counter of reference periods gives the coarse time, and a delay-locked line of sixteen current-starved elements, locked to one 4 ns period, gives sixteen 250 ps slots within the period. Each edge is caught and sent through a stagger chain to four banks of sixteen StrongARM latches, each bank a quarter slot after the one before, and the four start and four stop positions are summed. The sum counts 62.5 ps steps and averages the quantisation of the four banks. This is the systematic internal averaging of Enhancing Nutt-Based Time-to-Digital Converter (section III), cut down to four channel pairs.
+The converter is a Nutt-method interpolator. A counter of reference periods between the two edges gives the coarse time, and a delay-locked line of sixteen current-starved elements, locked to one 4 ns period, gives sixteen 250 ps slots within the period. Each edge is caught and sent through a stagger chain to four banks of sixteen StrongARM latches, each bank a quarter slot after the one before, and the four start and four stop positions are summed. The sum counts 62.5 ps steps and averages the quantisation of the four banks. This is the systematic internal averaging of Enhancing Nutt-Based Time-to-Digital Converter (section III), cut down to four channel pairs.
 
 ```
 ref_clk ─► ref buffer ─► ph0 ─► E0 ─► E1 ─► ... ─► E15 ─► ph16 ─► dummy E16
@@ -11,17 +11,18 @@ ref_clk ─► ref buffer ─► ph0 ─► E0 ─► E1 ─► ... ─► E15 �
                 │          │ up, dn
                 │      charge pump (replica current, trim[3:0]) ─► vctrl on a 2 pF MIM capacitor
                 │      replica bias with its own start-up ─► vbp
+                │      harmonic-lock detector (buffered ph1..ph15 at each ph0 edge) ─► hold, locked
                 └─► clk_ref to the logic
 start ─► start catch ─► stagger chain ─► taps 0..3 ─► start banks 0..3
 stop  ─► stop catch (enabled by the start catch) ─► stagger chain ─► stop banks 0..3
-128 latch outputs, clk_ref, bank 0 taps ─► logic: counter, dual-edge capture, decode, sum ─► code, done
+128 latch outputs, clk_ref, bank 0 taps, locked ─► logic: period timer, dual-edge capture, decode, sum ─► code, done
 ```
 
 The interval is code x 62.5 ps, with
 
     code = sum over k = 0..3 of [ 16 (C_stop - C_start) + (F_stop,k - F_start,k) ]
 
-where F_k is bank k's slot (unwrapped against bank 0) and C the counter value at bank 0's instant, taken from the rising or falling capture of clk_ref by bank 0's fine code. The logic is described in doc/notes/logic.md.
+where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the number of ph0 periods between the two bank 0 instants: a period timer between the clk_ref edges that first sample each tap, corrected by one period where bank 0's fine code and the falling-edge sample show that the tap fell next to a clk_ref edge. The logic is described in doc/notes/logic.md.
 
 ## Ports
 
@@ -37,8 +38,9 @@ where F_k is bank k's slot (unwrapped against bank 0) and C the counter value at
 | trim[3:0] | input | up-current trim of the pump (held code in benches/trim_held.spice) |
 | code[13:0] | output | interval in 62.5 ps steps; in raw mode the bank 0 fine codes of start (3:0) and stop (7:4) |
 | done | output | code valid, until the next start |
-| overflow | output | no stop within 255 periods, or the code does not fit |
-| ready | output | both catches armed and empty, so the next start is timed |
+| overflow | output | no stop within 255 periods, the code does not fit, or lock was lost during the conversion |
+| ready | output | both catches armed and empty with the DLL locked, so the next start is timed |
+| locked | output | the DLL is locked at the fundamental (from the harmonic-lock detector, on vdda) |
 
 ## Results
 

@@ -1,15 +1,48 @@
 # Whole-macro conversion bench
 
-The convert bench (`python3 -m listra.convert`) simulates the top level, circuits/listra.spice, with every analog block as transistors and the logic in Icarus through d_cosim. It ramps both supplies and rst_n from zero over 10 ns, lets the DLL lock from power-up, and from 280 ns on, once the loop has settled at every corner (doc/notes/lock_corners.md), sends the four test pairs (4.1, 9.7, 15.3 and 24.9 ns, starting 0.05, 1.3, 2.45 and 3.6 ns after a reference edge) through 50 ohm with 50 ps edges. Each pair waits for done before the next start. The bench reads each code on the rising edge of done and compares it with the interval between the start and stop crossings at the macro's pins.
+The convert bench (`python3 -m listra.convert`) runs two simulations at each corner. The first is the lock bench's own deck, benches/lock.sp: the DLL from a 10 ns supply ramp, every phase loaded by the input side of its eight latches, with the catches and stagger chains on vctrl and vdda and the supply through 0.5 ohm. It ends at 321 ns, where a reference edge begins, and ngspice's `wrnodev` writes every node voltage. The second run is the whole macro, circuits/listra.spice, with every analog block as transistors and the logic in Icarus through d_cosim. It starts from that state (`uic` with one `.ic` a node) and sends the four test pairs (4.1, 9.7, 15.3 and 24.9 ns, starting 0.05, 1.3, 2.45 and 3.6 ns after a reference edge) through 50 ohm with 50 ps edges. Each pair waits for done before the next start. The bench reads each code on the rising edge of done and compares it with the interval between the start and stop crossings at the macro's pins.
+
+## Handing the lock run's state to the whole macro
+
+The lock deck names its nets and instances as circuits/listra.spice does (Xdll, Xstart_catch, Xstart_stagger, start_tap0 and so on), so each node of the lock run is the same node of the macro under its instance, xtop. The lock deck loads each phase with one instance of listra_latch_input with m = 8, and its nodes are given to latch i of all eight banks. Nodes that the lock run does not have (the latches' regenerative and output stages, the logic's output stage) start at 0 V and settle within the first nanosecond, since the supplies start at their full value. The reference in the second run begins its first edge at 0, where the first run ended.
+
+The logic in Icarus starts with every flip-flop unknown, so the second run pulses rst_n low for 0.1 ns through 1 kohm. The pulse is too short to discharge the bias's release timer, so the loop stays locked (the phase error of the two runs is compared below).
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| pairN_code | code read for pair N |
+| raw_error_ps | largest error of the four pairs |
+| interval_error_ps | largest error less the mean of the four |
+| mean_error_ps | mean error of the four |
+| lock_phase_error_ps | mean phase error of the lock run's last eight periods |
+| locked_phase_error_ps | mean phase error of the whole macro over the eight periods before the first start |
+| locked_phase_difference_ps | the second less the first, held within 5 ps by a project row |
+| conversion_phase_error_ps | largest phase error from each start to its done |
+| fired_phase_error_ps | largest phase error from each stop, when all eight banks have fired, to its done |
+| power_vdda_mw, power_logic_mw, power_mw | power locked and converting one million intervals a second |
+
+The phase error is the buffered ph16 rising edge less the nearest buffered ph0 rising edge. Power is the vdda supply's idle current over the eight periods before the first start plus the charge of the four conversions at 1 MHz, and the logic's from its synthesised netlist on the kit's cell netlists (doc/notes/logic_power.md).
+
+## CPU time
+
+The whole macro costs about 7.6 CPU seconds a nanosecond at tt (schematic, 40 ns of the second run's deck from the locked state, with other runs beside it), so the second run is kept short: the logic reaches done 7 periods after the stop (doc/notes/logic.md), arms 4 periods after the reset with locked high, and the first pair starts after the eight periods over which the locked phase error is taken. The four pairs then end at about 235 ns. Most of the cost is the 136 latches, 3400 of the macro's transistors, which ngspice evaluates at every time point.
+
+The d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubles the time points (4.15 against 7.6 s/ns over the same 40 ns). Setting it back with `xtrtol` is not safe, see below.
 
 ## Problems met and fixed
 
-**Operating point of the whole macro.** The first deck started from an operating point with the supplies up. ngspice fell into dynamic gmin stepping and had not finished after 10 CPU minutes (schematic/tt). The deck now skips the operating point (`uic`) and ramps the supplies from zero, which is also what the specification asks of the lock: the DLL starts from power-up.
+**trtol and the cosimulation.** A run with `set xtrtol=7` converted the four pairs right (codes 65, 155, 244 and 398 at tt), but Icarus reported two time reversals, at 172.2 and 256.2 ns: ngspice rejected time points that the logic had already passed. Icarus cannot go back, so an input then reaches it a few picoseconds late. The bench fails on any error line, and the deck keeps ngspice's cut to trtol = 1.
+
+**Operating point of the whole macro.** A deck that starts from an operating point with the supplies up sends ngspice into dynamic gmin stepping, which took about 280 CPU seconds before a 20 ns transient of 270 (schematic/tt). Both runs skip the operating point (`uic`).
 
 **Print step.** A 10 ps print step limits ngspice's own step to 10 ps, and 20 ns of the whole macro took 3 CPU minutes (schematic/tt). With a 50 ps print step the phase edges still set the internal step, and the waveforms are written at the simulator's own time points, which keeps the crossings exact.
 
 **First start lost after power-up.** In the first complete run (schematic/tt, 41 CPU minutes) ready was low at the first start and the first pair read no code. Both stagger chains put a 2.3 ns pulse on their bank 0 taps at 8.7 ns while their replica bias starts with the supply, although neither catch had fired. The logic had already raised ready at 13.2 ns, and the synchronised pulse reached its state machine at 17.2 ns and started a conversion that never had a start. The logic now waits after reset before it arms the catches and raises ready only after both taps have been low through the whole synchroniser (doc/notes/logic.md).
 
-**Runs killed for memory.** Each kit transistor is a subcircuit whose model is built for its own width, so ngspice holds about 0.8 MB a transistor: 3.4 GB for the whole macro and 3.0 GB for the DLL with its banks. With eight such runs side by side on a 24 GB machine the kernel killed a convert run after 26 CPU minutes. `make signoff` now runs signoff with at most six simulations at once (`-j 6`).
+**Runs killed for memory.** Each kit transistor is a subcircuit whose model is built for its own width, so ngspice holds about 0.8 MB a transistor: 3.4 GB for the whole macro. With eight such runs side by side on a 24 GB machine the kernel killed a convert run. `make signoff` now gives signoff one simulation a core and at most one for every 3.4 GB of available memory.
 
-**Start phases.** The bench's reference crosses half supply at 1.025 ns plus whole periods, and the first schedule counted start phases from 0 ns. The 4.1 ns pair then started 0.95 ns before a reference edge instead of 50 ps after it. The schedule now counts from the reference's own edges, and a test holds it there.
+**Start phases.** The bench's reference crosses half supply 25 ps after each period begins, and the first schedule counted start phases from the period's start. The 4.1 ns pair then started 0.95 ns before a reference edge instead of 50 ps after it. The schedule now counts from the reference's own edges, and a test holds it there.
+
+**The whole macro from power-up.** Until this bench was split, it simulated 637.5 ns of the whole macro from power-up, 34 to 57 CPU minutes a corner, with 136 whole latches in the lock as well. The lock now runs on the latches' input devices, and only the conversions run on the whole macro.

@@ -23,7 +23,8 @@ flow/constraint.sdc sets clk_ref at 4 ns with 0.1 ns of uncertainty and a 5% der
 | Ports | Constraint | Reason |
 |---|---|---|
 | start_tap, stop_tap | false path | asynchronous. Only the capture flip-flops sample them, and the second stage resolves metastability |
-| start_q, stop_q | 0.5 ns input delay, multicycle 2 for setup | the latches settle with the tap, and the state machine reads them two periods later |
+| locked | false path | asynchronous, from the DLL. Only its two-flip-flop synchroniser samples it |
+| start_q, stop_q | 1.0 ns input delay, multicycle 2 for setup | the latches settle within 1 ns of the rising edge that first samples the tap, and the snapshot registers read them two edges later |
 | rst_n, raw | 1.0 ns input delay | driven from the macro's pins |
 | outputs | 1.0 ns output delay, 10 fF | leave to the macro's pins |
 
@@ -37,19 +38,19 @@ The tree builder balances each tree behind a clock gate against the ungated flip
 
 Run `signoff sim build/dev/flow.toml flow --corner tt`, which runs `python3 -m listra.flow` once. Without --corner, signoff starts the bench once for each of the five corners of the configuration at the same time, each on two threads, even though the bench names no_corners. The flow does not depend on the corner, so we run it at tt only.
 
-Routed layout with OpenRCX parasitics, on the RTL with the start-up wait, the last addition split over two periods and the falling capture less one formed a stage ahead, with the settings above. `signoff sim build/dev/flow.toml flow --corner tt` gave these figures in 6 minutes 10 seconds (10 CPU minutes), and `python3 -m listra.flow` run on its own in a scratch folder gave the same.
+Routed layout with OpenRCX parasitics, on the RTL with the period timer, the locked input and the control behind its always-open gate, with the settings above. `signoff sim signoff/listra.toml flow --corner tt` gave these figures in 13 minutes, with a second flow running beside it on the same machine.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 0.375 (slow), 1.27 at fast |
-| hold_slack_ns | 0.007 (fast), 0.149 at slow |
+| setup_slack_ns | 0.435 (slow), 1.25 at fast |
+| hold_slack_ns | 0.122 (fast), 0.485 at slow |
 | route_violations | 0 |
 | antenna_violations | 0 |
-| capture_skew_ns | 0.15 (slow, seen_fall), 0.09 at seen |
+| capture_skew_ns | 0.11 (slow, seen_fall), 0.05 at seen |
 
-At the fast corner the capture skew is 0.03 ns (seen) and 0.09 ns (seen_fall). Every row passes, but hold has little margin. The repair after the tree is built reached 0.107 ns against its 0.2 ns target, at the count registers of the stop capture. Their load enables come from ungated flip-flops, whose clock leads the capture registers' gated clock by about 0.34 ns at the fast corner, and routing took the slack down to 0.007 ns.
+At the fast corner the capture skew is 0.01 ns (seen) and 0.07 ns (seen_fall). The same RTL without the locked input, run as `python3 -m listra.flow` in a scratch folder at the same time, gave 0.474 ns of setup slack, 0.110 ns of hold slack, no route or antenna violations and the same capture skew. The hold slack was 0.007 ns with the captured counter, whose count registers on a gated clock took their load enables from flip-flops on clk_ref. Only seen and seen_fall now sit on clk_ref itself, and they reach no gated register.
 
-The same bench before these changes, with the balanced tree and HOLD_SLACK_MARGIN at 0.1 ns, gave a setup slack of -0.010 ns, a hold slack of 0.096 ns and a capture skew of 1.01 ns (0.83 ns at seen). An earlier run with a single gate for 189 flip-flops had given a capture skew of 1.23 ns. Two intermediate runs of the flow on its own tell the changes apart. The split addition alone, on the balanced tree, gave 0.073 ns of setup slack with the capture skew unchanged at 1.01 ns, and the worst path ran from wraps through the old range check into code. With the range check reduced to the top bits of the interval and -no_insertion_delay, the capture skew fell to 0.15 ns and the setup slack was 0.137 ns, limited by the decrement of the falling capture in SELECT.
+The bench with the captured counter before its last changes, with the balanced tree and HOLD_SLACK_MARGIN at 0.1 ns, gave a setup slack of -0.010 ns, a hold slack of 0.096 ns and a capture skew of 1.01 ns (0.83 ns at seen). An earlier run with a single gate for 189 flip-flops had given a capture skew of 1.23 ns. Two intermediate runs of the flow on its own tell the changes apart. The split addition alone, on the balanced tree, gave 0.073 ns of setup slack with the capture skew unchanged at 1.01 ns, and the worst path ran from wraps through the old range check into code. With the range check reduced to the top bits of the interval and -no_insertion_delay, the capture skew fell to 0.15 ns and the setup slack was 0.137 ns, limited by the decrement of the falling capture in SELECT.
 
 ## Design failure met
 
@@ -60,3 +61,7 @@ We fixed it in the RTL. The count registers now load on the rising edge from a g
 After the five clock gates went in, the bench gave a setup slack of -0.010 ns and a capture skew of 1.01 ns. The worst setup path after the tree was built was the 10-bit addition into partial, 64 W plus the fine difference, with about 3.0 ns of logic between two gated trees. The capture skew came from the tree builder, which delayed the ungated flip-flops, the capture ones among them, to match the trees behind the gates.
 
 We fixed the setup in the RTL. The addition now takes two periods, the range check reads the top three bits of the result instead of adding the multiple of 256 periods in RESULT, and the falling capture less one is formed a stage before SELECT. We fixed the capture skew in the flow settings by skipping the balancing (-no_insertion_delay), with a setup margin of 0.3 ns in the repair for the paths that leave a gated tree.
+
+The first run on the RTL that takes the coarse count from the period timer (`python3 -m listra.flow` in a scratch folder) gave a setup slack of -0.863 ns at the slow corner, with a hold slack of 0.031 ns and a capture skew of 0.13 ns. That RTL decoded the banks on every edge while a start was held and formed the coarse count in two 10-bit additions, the timer less the start's correction and then plus the stop's. The worst path ran from stop_base through the stop's correction and the second addition, with a chain of six buffers of about 1.2 ns in it. We stopped four more runs after the clock tree or global routing and read their timing. At ss_100C_1v60 a flip-flop's clock-to-output took 0.7 to 1.0 ns and a full adder's sum 1.1 ns, so a 10-bit addition of a small number, a 6-bit sum of three terms and a 3-bit difference of two corrections with an offset each missed the period by 0.3 to 1.5 ns. A delay cell of the hold repair took 1.1 to 1.8 ns at that corner. The repair put such cells on the paths from the control, which ran on clk_ref, into the gated registers, and since they sat on the control's own nets, arm, state and step missed by up to 0.28 ns after the repair at the clock tree. With the control behind a gate and the synchronisers' second stages still on clk_ref, the repair after global routing stopped at a hold slack of -0.007 ns on the path from sync into state and reported that it could not repair all hold checks within margin.
+
+We fixed it in the RTL, and the latency grew from 6 periods to 7. No stage adds across the timer's width, the difference of the corrections is a table, and the snapshot registers load once, two periods after the first sample, which gives the decoders a multicycle path of two periods again (doc/notes/logic.md). The control, the lock synchroniser and the tap synchronisers' second stages run behind an always-open clock gate, so only seen and seen_fall stay on clk_ref.
