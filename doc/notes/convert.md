@@ -27,7 +27,7 @@ The phase error is the buffered ph16 rising edge less the nearest buffered ph0 r
 
 ## CPU time
 
-The whole macro costs about 7.6 CPU seconds a nanosecond at tt (schematic, 40 ns of the second run's deck from the locked state, with other runs beside it), so the second run is kept short: the logic reaches done 7 periods after the stop (doc/notes/logic.md), arms 4 periods after the reset with locked high, and the first pair starts after the eight periods over which the locked phase error is taken. The four pairs then end at about 235 ns. Most of the cost is the 136 latches, 3400 of the macro's transistors, which ngspice evaluates at every time point.
+The whole macro costs about 7.6 CPU seconds a nanosecond at tt (schematic, 40 ns of the second run's deck from the locked state, with other runs beside it), so the second run is kept short: the logic reaches done 7 periods after the stop (doc/notes/logic.md), arms 4 periods after the reset with locked high, and the first pair starts after the eight periods over which the locked phase error is taken. The four pairs then end at 240.5 ns, and the run takes 34 to 54 CPU minutes a corner (doc/cpu_time.rst). Most of the cost is the 136 latches, 3400 of the macro's transistors, which ngspice evaluates at every time point.
 
 The d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubles the time points (4.15 against 7.6 s/ns over the same 40 ns). Setting it back with `xtrtol` is not safe, see below.
 
