@@ -211,7 +211,9 @@ part is not built yet, ``signoff/pending`` lists it.
      - The lock deck carries the catches, both stagger chains, the banks'
        input side and the supply through 0.5 ohm.
      - ``locked_phase_agreement``: convert's two locked phase errors, each a
-       mean over eight periods, within 5 ps at every corner.
+       mean over eight periods, within 5 ps at every corner. Met at ss_cold and
+       ss_hot, missed by about 4 ps at tt, ff_cold and ff_hot (pending: the
+       handover of the state, not the loop).
    * - F3
      - high
      - Slot INL over 16 mismatch samples reached 70.2 ps against 40 ps; the
@@ -220,7 +222,9 @@ part is not built yet, ``signoff/pending`` lists it.
        the pump reworked for the added gate load (not done yet).
      - ``line_mismatch`` prints each sample's phase error and the INL of the
        line's own slots apart from the slot INL; ``slot_inl_mismatch``
-       (pending).
+       (pending). The line's own INL is at most 35.4 ps in every sample, and
+       the samples above 40 ps carry a static phase error of -30 to +68 ps, so
+       the mismatch to fix is in the PFD and pump.
    * - F4
      - high
      - With a supply that rises over 2 us the release timer let the loop go
@@ -259,8 +263,8 @@ part is not built yet, ``signoff/pending`` lists it.
      - The static phase error had 1 ps of margin at tt, and wandered by about
        10 ps at ff_cold.
      - (not done yet)
-     - ``phase_error`` at every corner; with the macro's loads it is 10.8 ps
-       at tt.
+     - ``phase_error`` at every corner: with the macro's loads and the lock
+       detector it is +8.7 ps at tt and +20.2 ps at ss_cold (pending).
    * - F9
      - medium
      - The stagger chain had no row.
