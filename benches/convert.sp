@@ -68,11 +68,12 @@ Ccode13 code13 0 10f
 .options klu
 .control
 set num_threads=1
-* The d_cosim instance cuts trtol to 1 for the whole circuit. Setting it back to 7
-* (xtrtol) halves the CPU time but lets ngspice reject time points that Icarus has
-* already passed, which Icarus reports as a time reversal error.
+* ngspice cuts trtol to 1 for any XSPICE instance, which doubles the time points.
+* d_cosim runs the logic only on accepted steps, and its output delay exceeds the
+* largest step (tmax, 50 ps), so trtol goes back to 7.
+set xtrtol=7
 save @SAVE@
-tran 50p @STOP_NS@n uic
+tran 50p @STOP_NS@n 0 50p uic
 wrdata @OUTPUT@ @SAVE@
 .endc
 .end

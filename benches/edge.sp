@@ -8,14 +8,21 @@ Rctrl vctrl_source vctrl 1k
 Cctrl vctrl 0 1p
 
 * arm from the logic, through 50 ohm
-Varm arm_source 0 pwl(0 0 2n 0 2.05n {vdda} 20n {vdda} 20.05n 0 22n 0 22.05n {vdda})
+Varm arm_source 0 pwl(0 0 2n 0 2.05n {vdda} 20n {vdda} 20.05n 0 22n 0 22.05n {vdda}
++ 37n {vdda} 37.05n 0 39n 0 39.05n {vdda} 51n {vdda} 51.05n 0 53n 0 53.05n {vdda}
++ 61n {vdda} 61.05n 0 63n 0 63.05n {vdda})
 Rarm arm_source arm 50
 
 * start at 10.05 ns, stop 4.1 ns later, then a stop at 25 ns before a start at 28 ns and a stop at 33 ns
-Vstart start_source 0 pwl(0 0 10.05n 0 10.1n {vdda} 11.05n {vdda} 11.1n 0 28n 0 28.05n {vdda} 29n {vdda} 29.05n 0)
-Rstart start_source start 50
+* odd sequences: two starts (41 and 44 ns) before a stop (47 ns), a lone stop (55 ns), and a
+* start one period after the catches are armed again (67.05 ns, where ready rises) with its stop
+Vstart start_source 0 pwl(0 0 10.05n 0 10.1n {vdda} 11.05n {vdda} 11.1n 0 28n 0 28.05n {vdda} 29n {vdda} 29.05n 0
++ 41n 0 41.05n {vdda} 42n {vdda} 42.05n 0 44n 0 44.05n {vdda} 45n {vdda} 45.05n 0
++ 67.05n 0 67.1n {vdda} 68.05n {vdda} 68.1n 0)
 Vstop stop_source 0 pwl(0 0 14.15n 0 14.2n {vdda} 15.15n {vdda} 15.2n 0 25n 0 25.05n {vdda} 26n {vdda} 26.05n 0
-+ 33n 0 33.05n {vdda} 34n {vdda} 34.05n 0)
++ 33n 0 33.05n {vdda} 34n {vdda} 34.05n 0 47n 0 47.05n {vdda} 48n {vdda} 48.05n 0
++ 55n 0 55.05n {vdda} 56n {vdda} 56.05n 0 71.15n 0 71.2n {vdda} 72.15n {vdda} 72.2n 0)
+Rstart start_source start 50
 Rstop stop_source stop 50
 
 Xstart start arm vdda start_q vdda 0 listra_edge
@@ -29,7 +36,7 @@ Xstop_chain stop_q stop_tap0 stop_tap1 stop_tap2 stop_tap3 vctrl vdda 0 listra_s
 
 .control
 set num_threads=1
-tran 1p 36n 0 20p
+tran 1p 75n 0 20p
 
 * 1 ps grid: an index is a time in ps
 linearize v(vdda) v(start) v(stop) v(start_q) v(stop_q)
@@ -53,8 +60,33 @@ if (v(stop_q)[27000] gt half) or (v(start_q)[30000] lt half) or (v(stop_q)[32500
   let failures = failures + 1
   echo stop before start not ignored
 end
+* odd sequences, counted apart
+let odd = 0
+
+* a second start before the stop changes nothing
+if (v(start_q)[38500] gt half) or (v(stop_q)[38500] gt half)
+  let odd = odd + 1
+  echo disarm before the two starts did not clear
+end
+if (v(start_q)[43000] lt half) or (v(stop_q)[46000] gt half) or (v(start_q)[49000] lt half) or (v(stop_q)[49000] lt half)
+  let odd = odd + 1
+  echo two starts before a stop caught wrong
+end
+
+* a lone stop is ignored
+if (v(stop_q)[57000] gt half) or (v(stop_q)[60500] gt half) or (v(start_q)[60500] gt half)
+  let odd = odd + 1
+  echo lone stop not ignored
+end
+
+* a start right after ready
+if (v(start_q)[66900] gt half) or (v(start_q)[69000] lt half) or (v(stop_q)[71000] gt half) or (v(stop_q)[73000] lt half)
+  let odd = odd + 1
+  echo start right after ready caught wrong
+end
+let odd_wrong_outcomes = odd
 let edge_ok = (failures eq 0)
-print edge_ok
+print edge_ok odd_wrong_outcomes
 
 * catch delays, counted as samples below half supply, each node rising once in its window
 let start_in = v(start)[5000,10900]

@@ -191,7 +191,10 @@ Alogic [
 + d_arm d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8
 + d_code9 d_code10 d_code11 d_code12 d_code13 d_done d_overflow d_ready
 + ] listra_logic_core
-.model listra_logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/listra_logic_cosim.vvp"] delay=10p queue_size=256
+* Icarus cannot go back in time, and d_cosim cuts ngspice's step to an output that
+* comes later than its delay after the step began. The delay is kept above the
+* decks' largest step (50 ps), so every output is sent at once and no step is cut.
+.model listra_logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/listra_logic_cosim.vvp"] delay=100p queue_size=256
 
 * The output bridge drives each final inverter's gate with the complement.
 Aout [d_arm d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8

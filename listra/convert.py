@@ -190,6 +190,33 @@ def macro_state(text, ports, instance="xtop", skip=("rst_n",), merged=None):
     return "\n".join(lines) + "\n"
 
 
+# Latch nodes that the lock run lacks, at their values with clk low: the
+# regenerative pair precharged, both output inverters low, and the NOR latch's
+# series nodes at vdda. q and qb start from the latch's own .ic.
+IDLE_LATCH = {"outm": "vdda", "outp": "vdda", "setn": "0", "rstn": "0", "q1": "vdda", "b1": "vdda"}
+LATCHES_PER_BANK = 17
+
+
+def idle_latch_state(vdda, instance="xtop", banks=BANKS, latches=LATCHES_PER_BANK):
+    """.ic lines that start every latch's decision and output stage idle, at supply vdda (V)."""
+    lines = []
+    for bank in banks:
+        for index in range(latches):
+            for node, level in IDLE_LATCH.items():
+                value = vdda if level == "vdda" else 0.0
+                lines.append(f".ic v({instance}.{bank}.x{index}.{node})={value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def state_supply(text, node="vdda"):
+    """The voltage of node in a wrnodev state file."""
+    for line in text.splitlines():
+        match = STATE_LINE.fullmatch(line.strip())
+        if match and match.group(1).lower() == node:
+            return float(match.group(2))
+    raise BenchError(f"the lock run's state holds no {node}")
+
+
 def lock_end_ns(deck_text, period_ns=PERIOD_NS, first_edge_ns=1.0):
     """The lock deck's stop time, which must be where a reference edge begins."""
     match = re.search(r"^\s*tran\s+\S+\s+([0-9.]+)n\b", deck_text, re.MULTILINE)
@@ -243,14 +270,17 @@ def fill_deck(template, values):
     return text
 
 
-def log_errors(text):
-    """Error lines of an ngspice log, and the warnings that void a run of this bench.
+# Warnings that void a run: an initial condition on a node that the deck lacks
+# leaves that node of the handed-over state at 0 V, and d_cosim's own warnings
+# mean that the logic saw an input or gave an output at the wrong time.
+VOIDING_WARNINGS = ("ic on non-existent node", "time reversal", "impossible delay", "output in the past",
+                    "event is in the past", "behind vtime", "queue overflow")
 
-    An initial condition on a node that the deck lacks is only a warning to ngspice,
-    but it leaves that node of the handed-over state at 0 V.
-    """
+
+def log_errors(text):
+    """Error lines of an ngspice log, and the warnings that void a run of this bench."""
     return [line for line in text.splitlines()
-            if line.lstrip().lower().startswith("error") or "ic on non-existent node" in line.lower()]
+            if line.lstrip().lower().startswith("error") or any(warning in line.lower() for warning in VOIDING_WARNINGS)]
 
 
 def run_ngspice(deck, workdir):
@@ -346,7 +376,8 @@ def main():
 
     _, lock_error = lock_run(root, workdir)
     ports = subckt_ports((root / "circuits" / "listra.spice").read_text(), "listra")
-    state = macro_state((workdir / "lock_state.ic").read_text(), ports)
+    lock_state = (workdir / "lock_state.ic").read_text()
+    state = macro_state(lock_state, ports) + idle_latch_state(state_supply(lock_state))
     (workdir / "macro_state.ic").write_text(state)
 
     times = schedule(first_edge_ns=EDGE_NS / 2)

@@ -293,3 +293,28 @@ def test_log_errors_include_a_lost_initial_condition():
     assert len(convert.log_errors(log)) == 1
     assert convert.log_errors("Error: time reversal (1->0.9) in Icarus Shim VPI!\n")
     assert convert.log_errors("Note: Simulation executed from .control section\n") == []
+
+
+def test_log_errors_include_cosimulation_warnings():
+    log = ("WARNING: output scheduled with impossible delay (-1e-12) at 1e-08/1.1e-08.\n"
+           "WARNING: client simulator requested output in the past: 1e-08 < 1.1e-08\n"
+           "Warning simulated event is in the past:\n"
+           "XSPICE time is behind vtime:\n"
+           "Error: Event queue overflow at 1.000000e-08.\n"
+           "Warning: redefinition of .subckt listra_delay_cell, ignored\n")
+    assert len(convert.log_errors(log)) == 5
+
+
+def test_idle_latch_state_covers_every_latch_of_every_bank():
+    lines = convert.idle_latch_state(1.71).splitlines()
+    assert len(lines) == 8 * 17 * 6
+    assert ".ic v(xtop.xstart_bank0.x0.outm)=1.71" in lines
+    assert ".ic v(xtop.xstop_bank3.x16.rstn)=0" in lines
+    assert ".ic v(xtop.xstop_bank2.x5.b1)=1.71" in lines
+    assert not any(".q)" in line or ".qb)" in line for line in lines)
+
+
+def test_state_supply_reads_vdda_and_fails_without_it():
+    assert convert.state_supply(".ic v(vctrl) = 0.87\n.ic v(vdda) = 1.7893\n") == pytest.approx(1.7893)
+    with pytest.raises(convert.BenchError):
+        convert.state_supply(".ic v(vctrl) = 0.87\n")

@@ -4,7 +4,7 @@ The convert bench (`python3 -m listra.convert`) runs two simulations at each cor
 
 ## Handing the lock run's state to the whole macro
 
-The lock deck names its nets and instances as circuits/listra.spice does (Xdll, Xstart_catch, Xstart_stagger, start_tap0 and so on), so each node of the lock run is the same node of the macro under its instance, xtop. The lock deck loads each phase with one instance of listra_latch_input with m = 8, and its nodes are given to latch i of all eight banks. Nodes that the lock run does not have (the latches' regenerative and output stages, the logic's output stage) start at 0 V and settle within the first nanosecond, since the supplies start at their full value. The reference in the second run begins its first edge at 0, where the first run ended.
+The lock deck names its nets and instances as circuits/listra.spice does (Xdll, Xstart_catch, Xstart_stagger, start_tap0 and so on), so each node of the lock run is the same node of the macro under its instance, xtop. The lock deck loads each phase with one instance of listra_latch_input with m = 8, and its nodes are given to latch i of all eight banks. The latches' regenerative and output stages, which the lock run does not have, start at their idle values with clk low: outm, outp and the NOR latch's series nodes at the lock run's vdda, setn and rstn at 0 V, and q and qb from the latch's own `.ic`. The logic's output stage on vccd starts at 0 V and settles within the first nanosecond. The reference in the second run begins its first edge at 0, where the first run ended.
 
 The logic in Icarus starts with every flip-flop unknown, so the second run pulses rst_n low for 0.1 ns through 1 kohm. The pulse is too short to discharge the bias's release timer, so the loop stays locked (the phase error of the two runs is compared below).
 
@@ -27,13 +27,13 @@ The phase error is the buffered ph16 rising edge less the nearest buffered ph0 r
 
 ## CPU time
 
-The whole macro costs about 7.6 CPU seconds a nanosecond at tt (schematic, 40 ns of the second run's deck from the locked state, with other runs beside it), so the second run is kept short: the logic reaches done 7 periods after the stop (doc/notes/logic.md), arms 4 periods after the reset with locked high, and the first pair starts after the eight periods over which the locked phase error is taken. The four pairs then end at 240.5 ns, and the run takes 34 to 54 CPU minutes a corner (doc/cpu_time.rst). Most of the cost is the 136 latches, 3400 of the macro's transistors, which ngspice evaluates at every time point.
+The whole macro costs 7.9 CPU seconds a nanosecond at tt with trtol at 1 (schematic, 10 ns of the second run's deck from the locked state, after 38 CPU seconds of set-up). With the logic replaced by a resistor on arm, the same slice takes 7.5 s/ns at trtol 1 and 3.4 s/ns at trtol 7, so the cosimulation itself costs little and trtol most. Even so the second run is kept short: the logic reaches done 7 periods after the stop (doc/notes/logic.md), arms 4 periods after the reset with locked high, and the first pair starts after the eight periods over which the locked phase error is taken. The four pairs then end at 240.5 ns. Most of the cost is the 136 latches, 3100 of the macro's transistors, which ngspice evaluates at every time point: without the banks the same 10 ns take a third of the time.
 
-The d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubles the time points (4.15 against 7.6 s/ns over the same 40 ns). Setting it back with `xtrtol` is not safe, see below.
+Any XSPICE instance makes ngspice cut trtol from 7 to 1 for the whole circuit. The deck sets it back (`set xtrtol=7`), which is safe because of how d_cosim runs the logic (see below). The whole bench then took 26 CPU minutes at tt (schematic, `signoff sim signoff/listra.toml convert --corner tt` with seven other runs on the machine), of which about 5 were the lock run.
 
 ## Problems met and fixed
 
-**trtol and the cosimulation.** A run with `set xtrtol=7` converted the four pairs right (codes 65, 155, 244 and 398 at tt), but Icarus reported two time reversals, at 172.2 and 256.2 ns: ngspice rejected time points that the logic had already passed. Icarus cannot go back, so an input then reaches it a few picoseconds late. The bench fails on any error line, and the deck keeps ngspice's cut to trtol = 1.
+**trtol and the cosimulation.** A run with `set xtrtol=7` converted the four pairs right (codes 65, 155, 244 and 398 at tt), but Icarus reported two time reversals, at 172.2 and 256.2 ns. d_cosim runs the logic only on accepted time points, but when the logic changes an output later than the model's delay (then 10 ps) after the step began, it cuts ngspice's step back to that output, and if the cut fails the logic has already run past the new time point. The delay is now 100 ps, above the deck's largest step (tmax 50 ps), so every output is sent at once and no step is ever cut. With trtol back at 7 the four pairs read the same codes at tt, the locked phase error moved by 1.1 ps, and the log holds no warning from d_cosim. The bench fails on d_cosim's warnings as well as on error lines. The 100 ps adds to the logic's outputs, which Icarus changes with no delay of their own, and is far below a flip-flop's clock to output at any corner.
 
 **Operating point of the whole macro.** A deck that starts from an operating point with the supplies up sends ngspice into dynamic gmin stepping, which took about 280 CPU seconds before a 20 ns transient of 270 (schematic/tt). Both runs skip the operating point (`uic`).
 
@@ -46,3 +46,5 @@ The d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole circuit, 
 **Start phases.** The bench's reference crosses half supply 25 ps after each period begins, and the first schedule counted start phases from the period's start. The 4.1 ns pair then started 0.95 ns before a reference edge instead of 50 ps after it. The schedule now counts from the reference's own edges, and a test holds it there.
 
 **The whole macro from power-up.** Until this bench was split, it simulated 637.5 ns of the whole macro from power-up, 34 to 57 CPU minutes a corner, with 136 whole latches in the lock as well. The lock now runs on the latches' input devices, and only the conversions run on the whole macro.
+
+**Locked phase error after the handover.** With the latches' regenerative and output stages starting at 0 V, the whole macro's locked phase error over its first eight periods was 8.7 to 9.2 ps below the lock run's at tt, ff_cold and ff_hot (CI of 05a2028), against the 5 ps of the project's row. Those nodes charged from vdda through its 0.5 ohm while the phase error was taken. They now start at their idle values, and the difference is -1.1 ps at tt (the run above).
