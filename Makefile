@@ -5,7 +5,7 @@ CONFIG := signoff/listra.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build pending typical corners layout trim model datasheet logic test pytest signoff
+.PHONY: build pending typical corners sequences layout trim model datasheet logic test pytest signoff
 
 build:
 	$(PYTHON) -m listra.logic cosim
@@ -19,6 +19,11 @@ corners: build
 	  signoff sim $(CONFIG) convert --corner $$corner; \
 	done
 	signoff sim $(CONFIG) line_mismatch --corner tt --samples 16
+
+# Whole macro at tt: starts right after ready from power-up and after rst_n, a reset
+# during a conversion, a lone stop and two starts (about 50 CPU minutes)
+sequences: build
+	signoff sim $(CONFIG) convert -D convert_run=sequences --corner tt --out build/sequences
 
 logic:
 	$(PYTHON) -m listra.logic

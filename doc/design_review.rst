@@ -282,7 +282,9 @@ part is not built yet, ``signoff/pending`` lists it.
      - (design as specified)
      - The logic testbench counts wrong outcomes for a lone stop, two
        starts, a start right after ready, a reset during a conversion, no
-       stop and a loss of locked. The edge bench and the whole-macro run are
+       stop and a loss of locked. The edge bench counts wrong outcomes for
+       two starts before a stop, a lone stop and a start right after ready
+       at every corner (``edge_odd_sequences``). The whole-macro run is
        pending.
    * - F12
      - low

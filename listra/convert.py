@@ -369,7 +369,15 @@ def lock_run(root, workdir):
     return end_ns, error
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run = argv[0] if argv else "pairs"
+    if run == "sequences":
+        from listra import sequences
+        sequences.main()
+        return
+    if run != "pairs":
+        raise BenchError(f"unknown run {run!r}: pairs or sequences")
     root = Path.cwd()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDDA"])

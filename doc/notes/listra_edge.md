@@ -14,6 +14,8 @@ An edge catch is one positive-edge flip-flop clocked by the start or stop input.
 
 Schematic, benches/edge.sp: a start at 10.05 ns and a stop 4.1 ns later, a disarm and re-arm, a stop at 25 ns before a start at 28 ns, and a stop at 33 ns. Inputs come through 50 ohm with 50 ps edges, and each catch drives a real stagger chain.
 
+After a further disarm and re-arm the bench runs the odd sequences, each checked at fixed times and counted apart as odd_wrong_outcomes: two starts 3 ns apart before a stop (the second start must change nothing), a lone stop (both catches must stay clear), and a start 4 ns after arm rises, where the logic raises ready, with its stop. The project's row edge_odd_sequences holds the count at 0 at every corner. At tt it is 0 (`signoff sim signoff/listra.toml edge --corner tt`, schematic); the other corners are run by CI.
+
 | Corner | edge_ok | catch_delay_ps | pair_error_ps |
 |---|---|---|---|
 | tt | 1 | 241 | -1 |
