@@ -40,5 +40,15 @@ pending:
 
 test: pytest pending signoff
 
-layout trim model datasheet:
+# Delay line drawn in Magic, then DRC, LVS, extraction and its row
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/listra_delay_line.gds
+	cd build/layout && $(MAGIC) ../../layout/listra_delay_line.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/listra_delay_line.gds || { tail -20 build/layout/magic.log; exit 1; }
+	signoff run signoff/listra_delay_line.toml -v -j $(JOBS)
+
+trim model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
