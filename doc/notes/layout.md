@@ -76,7 +76,18 @@ The DLL lock bench at tt on the extracted line is in the table below, against th
 | locked falling once risen | 0 | 0 | 0 |
 | CPU time | | 6.5 min | 7.9 min |
 
-The extracted run is `signoff sim signoff/listra.toml lock --corner tt` with the line's layout key set, so the line is the extracted netlist and every other block its schematic. Start-up takes longer because the first edge has to travel a slower line. The slot DNL and INL are the static phase error, which the last slot carries. The extracted line costs about 20% more CPU time.
+The same bench on the extracted line at the corners where the schematic is weakest and strongest:
+
+| Row | ss_cold, schematic (CI) | ss_cold, extracted | ff_hot, schematic (CI) | ff_hot, extracted |
+|---|---|---|---|---|
+| Lock time | 220.6 ns | not settled by 321 ns | 140.5 ns | 160.5 ns |
+| Static phase error | +20.2 ps | -26 ps at the end, still closing | +2.7 ps | +6.6 ps |
+| Slot DNL, INL | 19.0, 19.0 ps | not measured | 4.3, 5.2 ps | 6.0, 7.0 ps |
+| CPU time | | 7.4 min | | 7.3 min |
+
+At ss_cold the extracted line starts at 0.75 of a period, and vctrl is still at 1.02 V and falling at the end of the run. The phase error of the last period, taken from the run's waveforms with the bench's own edge code, is -26 ps and closes by about 15 ps a period, so the lock bench's post-processing fails with "the phase error has not settled". The line's slope there, and so the loop gain, was not measured. The bench ends at 321 ns so that the whole macro can take over, which is shorter than the 400 ns that the lock time may take.
+
+The extracted runs are `signoff sim signoff/listra.toml lock --corner CORNER` with the line's layout key set, so the line is the extracted netlist and every other block its schematic. Start-up takes longer because the first edge has to travel a slower line. The slot DNL and INL are the static phase error, which the last slot carries. The extracted line costs about 20% more CPU time.
 
 ## Problems met and fixed
 
