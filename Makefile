@@ -5,7 +5,7 @@ CONFIG := signoff/listra.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build pending typical corners sequences layout trim model datasheet logic test pytest signoff
+.PHONY: build gds pending typical corners sequences layout trim model datasheet logic test pytest signoff
 
 build:
 	$(PYTHON) -m listra.logic cosim
@@ -36,7 +36,7 @@ pytest:
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int($$2 / 3400000); \
 	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-signoff: build
+signoff: build gds
 	set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 pending:
@@ -45,5 +45,18 @@ pending:
 
 test: pytest pending signoff
 
-layout trim model datasheet:
+# Delay line drawn in Magic from the kit's generators, then DRC, LVS, extraction and its row
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds:
+	mkdir -p build/layout
+	rm -f build/layout/listra_delay_line.gds
+	cd build/layout && $(MAGIC) ../../layout/listra_delay_line.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/listra_delay_line.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout: gds
+	signoff run signoff/listra_delay_line.toml -v -j $(JOBS)
+
+trim model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
