@@ -105,7 +105,7 @@ In the mirrored element outp and outn stay in their own halves, and the tracks a
 
 **ph0 lighter than ph16.** In the compact line ph0 carried only its own phase wire and E0's input track, 3.1 fF (p) and 2.4 fF (n), and the lock run at tt gave a static phase error of +34.0 ps and slot DNL of 31.1 ps (lock, extracted line). The PFD lines up ph16p with ph0p single-ended, and with unequal loads those two edges no longer sit at the same place against the differential crossings that define the slots. The left dummy column now gives ph0 an element's output wiring, which brings it to 5.0 and 3.8 fF and the phase error to +16.4 ps. In a trial run, not committed, the reference buffer's outputs carried 2.25 and 2.1 fF more, so that ph0 matched ph16 in all, and the phase error came to +28.3 ps (lock, tt, extracted line). Each run had settled to within a few picoseconds over its last thirty periods, so the error does not follow ph0's load alone. The rest of the +16.4 ps lies in how the PFD, the phase buffers and the reference buffer treat the two edges, which is left to the DLL.
 
-The element's C1 and C2 (3 fF each) are removed from circuits/listra_delay_cell.spice, since the extraction replaces them and LVS refuses an ideal capacitor. The reference buffer's output element uses the same cell and loses the estimate too. Its output wire is ph0 inside the drawn line, which the extraction now carries.
+The element's C1 and C2 (3 fF each) are removed from circuits/listra_delay_cell.spice, since the extraction replaces them and LVS refuses an ideal capacitor. Until the DLL's rows run on the extracted line, the same 3 fF sit on every phase net ph0 to ph16 in circuits/listra_dll.spice (and in the lock_detect bench, which instantiates the line itself), so the schematic DLL keeps its load. Only the dummy element's own output lost its estimate.
 
 **Dummies kept by LVS.** Dummy devices with their gates on vctrl or vbp and their drains and sources on a rail are not dropped as shorted, and LVS counted one more device of each kind. The dummy starving gates now sit on the rails like the rest, and the bias lines stop at the last element and leave on metal3 over the dummy columns.
 

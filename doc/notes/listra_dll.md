@@ -8,7 +8,7 @@ The PFD compares buffered ph16p with the next buffered ph0p. Its up and dn outpu
 
 | Cell | Ports | Contents |
 |---|---|---|
-| listra_delay_cell | inp inn outp outn vctrl vbp vdda vss | two starved inverters (starving NMOS 4/0.5, PMOS 8/0.5), keepers 0.42/0.5, 3 fF wire on each output |
+| listra_delay_cell | inp inn outp outn vctrl vbp vdda vss | two starved inverters (starving NMOS 4/0.5, PMOS 8/0.5), keepers 0.42/0.5; the schematic DLL puts 3 fF of estimated wire on each element output (listra_dll) |
 | listra_delay_line | ph0p ph0n ... ph16p ph16n vctrl vbp vdda vss | E0 to E15 and the dummy E16 |
 | listra_phase_buffer | in out vdda vss | two inverters, 0.84/0.42 then 3/1.5 |
 | listra_ref_buffer | ref_clk outp outn clk_ref vctrl vbp vdda vss | squaring pair, two cross-coupled stages, one delay element as the output stage, clk_ref copy |

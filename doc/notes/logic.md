@@ -102,7 +102,7 @@ With the current RTL all three gave failures = 0 and unknown_outputs = 0 (2871 c
 
 ## Cosimulation
 
-circuits/listra_logic.spice wraps the compiled logic in a d_cosim instance (simulation="ivlng") between adc_bridge inputs and dac_bridge outputs, every bridge and the d_cosim instance with a 10 ps delay. The bridge threshold is vdd/2 and the output level vdd, from the parameter vdd that every deck sets to the vccd level. Each input carries 3 fF of estimated pin and wire load, and each output is driven by an inverter with the output pair of sky130_fd_sc_hd__buf_2 on vccd.
+circuits/listra_logic.spice wraps the compiled logic in a d_cosim instance (simulation="ivlng") between adc_bridge inputs and dac_bridge outputs, every bridge with a 10 ps delay and the d_cosim instance with 100 ps, which is above the decks' largest time step (doc/notes/convert.md). The bridge threshold is vdd/2 and the output level vdd, from the parameter vdd that every deck sets to the vccd level. Each input carries 3 fF of estimated pin and wire load, and each output is driven by an inverter with the output pair of sky130_fd_sc_hd__buf_2 on vccd.
 
 The d_cosim model finds the compiled logic at $ROOT/build/logic/listra_logic_cosim.vvp, which signoff resolves in every deck. It must be built before any deck that includes the subcircuit, with `python3 -m listra.logic cosim`, by the same Icarus as the libvvp that ngspice loads (Icarus 13 in /usr/local). benches/cosim.sp drives one conversion from PWL sources through 50 ohm and prints code_read and cosim_ok. The reset is released at 10 ns and locked rises at 12 ns. The start comes at 98 ns and the stop 9.7 ns later, and the taps fall 0.6 ns after arm falls at 118 ns. With the current RTL it printed code_read = 155 and cosim_ok = 1 (`signoff sim signoff/listra.toml cosim --corner tt`), and a copy of the same deck with measurements added put arm's rise at 22.1 ns, ready at 26.1 ns, arm's fall at 118.1 ns, its rise at 134.1 ns and done with ready at 138.1 ns, 7 periods after the edge at 110 ns that first sampled the stop.
 
