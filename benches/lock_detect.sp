@@ -34,40 +34,40 @@ Xline ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p
 + vctrl vbp vdda 0 listra_delay_line
 
 * estimated wire load of each element output, as in listra_dll
-Cwire0p ph0p 0 3f
-Cwire0n ph0n 0 3f
-Cwire1p ph1p 0 3f
-Cwire1n ph1n 0 3f
-Cwire2p ph2p 0 3f
-Cwire2n ph2n 0 3f
-Cwire3p ph3p 0 3f
-Cwire3n ph3n 0 3f
-Cwire4p ph4p 0 3f
-Cwire4n ph4n 0 3f
-Cwire5p ph5p 0 3f
-Cwire5n ph5n 0 3f
-Cwire6p ph6p 0 3f
-Cwire6n ph6n 0 3f
-Cwire7p ph7p 0 3f
-Cwire7n ph7n 0 3f
-Cwire8p ph8p 0 3f
-Cwire8n ph8n 0 3f
-Cwire9p ph9p 0 3f
-Cwire9n ph9n 0 3f
-Cwire10p ph10p 0 3f
-Cwire10n ph10n 0 3f
-Cwire11p ph11p 0 3f
-Cwire11n ph11n 0 3f
-Cwire12p ph12p 0 3f
-Cwire12n ph12n 0 3f
-Cwire13p ph13p 0 3f
-Cwire13n ph13n 0 3f
-Cwire14p ph14p 0 3f
-Cwire14n ph14n 0 3f
-Cwire15p ph15p 0 3f
-Cwire15n ph15n 0 3f
-Cwire16p ph16p 0 3f
-Cwire16n ph16n 0 3f
+Cline0p ph0p 0 3f
+Cline0n ph0n 0 3f
+Cline1p ph1p 0 3f
+Cline1n ph1n 0 3f
+Cline2p ph2p 0 3f
+Cline2n ph2n 0 3f
+Cline3p ph3p 0 3f
+Cline3n ph3n 0 3f
+Cline4p ph4p 0 3f
+Cline4n ph4n 0 3f
+Cline5p ph5p 0 3f
+Cline5n ph5n 0 3f
+Cline6p ph6p 0 3f
+Cline6n ph6n 0 3f
+Cline7p ph7p 0 3f
+Cline7n ph7n 0 3f
+Cline8p ph8p 0 3f
+Cline8n ph8n 0 3f
+Cline9p ph9p 0 3f
+Cline9n ph9n 0 3f
+Cline10p ph10p 0 3f
+Cline10n ph10n 0 3f
+Cline11p ph11p 0 3f
+Cline11n ph11n 0 3f
+Cline12p ph12p 0 3f
+Cline12n ph12n 0 3f
+Cline13p ph13p 0 3f
+Cline13n ph13n 0 3f
+Cline14p ph14p 0 3f
+Cline14n ph14n 0 3f
+Cline15p ph15p 0 3f
+Cline15n ph15n 0 3f
+Cline16p ph16p 0 3f
+Cline16n ph16n 0 3f
 
 * phase buffers and their loads as in listra_dll, with the PFD's two taps as dummies too
 Xbuf0p ph0p bph0p vdda 0 listra_phase_buffer

@@ -10,40 +10,40 @@ Xline ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p
 * estimated wire load of each element output, schematic only
 * The drawn line carries its own wire (doc/notes/layout.md), so these go once the
 * DLL's rows run on the extracted line.
-Cwire0p ph0p vss 3f
-Cwire0n ph0n vss 3f
-Cwire1p ph1p vss 3f
-Cwire1n ph1n vss 3f
-Cwire2p ph2p vss 3f
-Cwire2n ph2n vss 3f
-Cwire3p ph3p vss 3f
-Cwire3n ph3n vss 3f
-Cwire4p ph4p vss 3f
-Cwire4n ph4n vss 3f
-Cwire5p ph5p vss 3f
-Cwire5n ph5n vss 3f
-Cwire6p ph6p vss 3f
-Cwire6n ph6n vss 3f
-Cwire7p ph7p vss 3f
-Cwire7n ph7n vss 3f
-Cwire8p ph8p vss 3f
-Cwire8n ph8n vss 3f
-Cwire9p ph9p vss 3f
-Cwire9n ph9n vss 3f
-Cwire10p ph10p vss 3f
-Cwire10n ph10n vss 3f
-Cwire11p ph11p vss 3f
-Cwire11n ph11n vss 3f
-Cwire12p ph12p vss 3f
-Cwire12n ph12n vss 3f
-Cwire13p ph13p vss 3f
-Cwire13n ph13n vss 3f
-Cwire14p ph14p vss 3f
-Cwire14n ph14n vss 3f
-Cwire15p ph15p vss 3f
-Cwire15n ph15n vss 3f
-Cwire16p ph16p vss 3f
-Cwire16n ph16n vss 3f
+Cline0p ph0p vss 3f
+Cline0n ph0n vss 3f
+Cline1p ph1p vss 3f
+Cline1n ph1n vss 3f
+Cline2p ph2p vss 3f
+Cline2n ph2n vss 3f
+Cline3p ph3p vss 3f
+Cline3n ph3n vss 3f
+Cline4p ph4p vss 3f
+Cline4n ph4n vss 3f
+Cline5p ph5p vss 3f
+Cline5n ph5n vss 3f
+Cline6p ph6p vss 3f
+Cline6n ph6n vss 3f
+Cline7p ph7p vss 3f
+Cline7n ph7n vss 3f
+Cline8p ph8p vss 3f
+Cline8n ph8n vss 3f
+Cline9p ph9p vss 3f
+Cline9n ph9n vss 3f
+Cline10p ph10p vss 3f
+Cline10n ph10n vss 3f
+Cline11p ph11p vss 3f
+Cline11n ph11n vss 3f
+Cline12p ph12p vss 3f
+Cline12n ph12n vss 3f
+Cline13p ph13p vss 3f
+Cline13n ph13n vss 3f
+Cline14p ph14p vss 3f
+Cline14n ph14n vss 3f
+Cline15p ph15p vss 3f
+Cline15n ph15n vss 3f
+Cline16p ph16p vss 3f
+Cline16n ph16n vss 3f
 
 * phase buffers
 Xbuf0p ph0p bph0p vdda vss listra_phase_buffer
