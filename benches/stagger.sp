@@ -19,13 +19,13 @@ Xstagger in tap0 tap1 tap2 tap3 vctrl vdda 0 listra_stagger
 * a bank on every tap
 Vinp inp 0 {vdda/2 + 0.05}
 Vinn inn 0 {vdda/2 - 0.05}
-Xbank0 tap0 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
+Xbank0 tap0 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
 + q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 q0_8 q0_9 q0_10 q0_11 q0_12 q0_13 q0_14 q0_15 vdda 0 listra_bank
-Xbank1 tap1 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
+Xbank1 tap1 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
 + q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 q1_8 q1_9 q1_10 q1_11 q1_12 q1_13 q1_14 q1_15 vdda 0 listra_bank
-Xbank2 tap2 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
+Xbank2 tap2 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
 + q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 q2_6 q2_7 q2_8 q2_9 q2_10 q2_11 q2_12 q2_13 q2_14 q2_15 vdda 0 listra_bank
-Xbank3 tap3 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
+Xbank3 tap3 inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn inp inn
 + q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 q3_6 q3_7 q3_8 q3_9 q3_10 q3_11 q3_12 q3_13 q3_14 q3_15 vdda 0 listra_bank
 
 .save v(vdda) v(vctrl) v(in) v(tap0) v(tap1) v(tap2) v(tap3)
