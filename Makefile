@@ -5,7 +5,7 @@ CONFIG := signoff/listra.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build pending typical corners layout trim model datasheet logic test pytest signoff
+.PHONY: build pending typical corners crossings layout trim model datasheet logic test pytest signoff
 
 build:
 	$(PYTHON) -m listra.logic cosim
@@ -19,6 +19,14 @@ corners: build
 	  signoff sim $(CONFIG) convert --corner $$corner; \
 	done
 	signoff sim $(CONFIG) line_mismatch --corner tt --samples 16
+
+# Each block's shortest bench at the crossings of supply, temperature, process and
+# passives outside the five corners, then the table in doc/crossings.rst
+CROSSING_JOBS ?= 3
+
+crossings: build
+	$(PYTHON) -m listra.crossings run -j $(CROSSING_JOBS)
+	$(PYTHON) -m listra.crossings table
 
 logic:
 	$(PYTHON) -m listra.logic
