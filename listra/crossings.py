@@ -471,8 +471,9 @@ at which the line spans one period (``fundamental_vctrl``). The PFD bench is run
 apart. The stagger steps are interpolated in speed between the swept vctrl values, and
 carried on from the two lowest ones where the lock point lies up to 30 mV below them.
 The stagger chain's 10% budget is the pending row stagger_row, and the line's 0.8 T at
-vctrl = vdda is a budget of the architecture. Neither is a row of the configuration, and
-both are estimates (the stagger deck times its edges on a 1 ps grid)."""
+vctrl = vdda is a budget of the architecture. Neither is a row of the configuration. The
+stagger figures are estimates, because the deck sweeps vctrl in 50 mV steps and times its
+edges on a 1 ps grid."""
 
 
 def rst_table(header, body, widths=None):
@@ -511,8 +512,8 @@ def render(limits, results, not_run=None):
     lines += INTRODUCTION.splitlines() + [""]
     named = [r.replace("+changes", " with uncommitted changes under circuits/ or benches/") for r in revisions]
     lines += [
-        f"The circuits and benches are those of commit {' and '.join(named)}. The sweep made "
-        f"{len(cpu)} runs and took {sum(cpu.values()) / 60:.0f} CPU minutes, one thread a run.",
+        f"The circuits and benches are those of commit {' and '.join(named)}.",
+        f"The sweep made {len(cpu)} runs and took {sum(cpu.values()) / 60:.0f} CPU minutes, one thread a run.",
         "",
     ]
 

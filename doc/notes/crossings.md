@@ -1,6 +1,6 @@
 # Blocks at the crossings
 
-The crossings sweep (`make crossings`, table in doc/crossings.rst, schematic, circuits of e2b7e97) ran each block's shortest bench at fourteen combinations of supply, temperature, process and passives outside the five corners. Most blocks met their rows everywhere. What failed, and why as far as we found it, is below.
+The crossings sweep (`make crossings`, table in doc/crossings.rst, schematic, circuits of e2b7e97) ran each block's shortest bench at fourteen combinations of supply, temperature, process and passives outside the five corners. Every run was made on e2b7e97 with the stagger deck's fix below in the working tree, which the table shows as uncommitted changes. Most blocks met their rows everywhere. What failed, and why as far as we found it, is below.
 
 ## up/dn overlap at typical devices
 
