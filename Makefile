@@ -5,7 +5,7 @@ CONFIG := signoff/listra.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build gds pending typical corners sequences layout trim model datasheet logic test pytest signoff
+.PHONY: build gds pending typical corners sequences crossings layout trim model datasheet logic test pytest signoff
 
 build:
 	$(PYTHON) -m listra.logic cosim
@@ -24,6 +24,14 @@ corners: build
 # during a conversion, a lone stop and two starts (about 50 CPU minutes)
 sequences: build
 	signoff sim $(CONFIG) convert -D convert_run=sequences --corner tt --out build/sequences
+
+# Each block's shortest bench at the crossings of supply, temperature, process and
+# passives outside the five corners, then the table in doc/crossings.rst
+CROSSING_JOBS ?= 3
+
+crossings: build
+	$(PYTHON) -m listra.crossings run -j $(CROSSING_JOBS)
+	$(PYTHON) -m listra.crossings table
 
 logic:
 	$(PYTHON) -m listra.logic
