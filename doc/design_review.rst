@@ -200,7 +200,9 @@ part is not built yet, ``signoff/pending`` lists it.
      - convert runs the lock deck first and then the whole macro from the
        state that it leaves; lock and line_mismatch load the phases with the
        latches' input side (``listra_latch_input``, merged with m); the logic
-       reaches done 7 periods after the stop instead of 16 to 17.
+       reaches done 7 periods after the stop instead of 16 to 17. The whole
+       macro runs with trtol at 7 again, which is safe once d_cosim's output
+       delay (100 ps) exceeds the deck's largest step (50 ps).
      - ``doc/cpu_time.rst`` from the CI run. convert is still over its 15
        minutes (see there).
    * - F2
@@ -211,9 +213,10 @@ part is not built yet, ``signoff/pending`` lists it.
      - The lock deck carries the catches, both stagger chains, the banks'
        input side and the supply through 0.5 ohm.
      - ``locked_phase_agreement``: convert's two locked phase errors, each a
-       mean over eight periods, within 5 ps at every corner. Met at ss_cold and
-       ss_hot, missed by about 4 ps at tt, ff_cold and ff_hot (pending: the
-       handover of the state, not the loop).
+       mean over eight periods, within 5 ps at every corner. With the latches'
+       decision and output stages starting idle after the handover, the
+       difference is -1.1 ps at tt and +3.9 to -5.3 ps at the other corners;
+       ff_cold misses by 0.3 ps (pending, with the loop's wander there).
    * - F3
      - high
      - Slot INL over 16 mismatch samples reached 70.2 ps against 40 ps; the

@@ -108,7 +108,8 @@ def test_table_marks_a_missed_row(tmp_path):
         if row == "phase_error" and corner == "ss_rc_low_cold":
             return -20.5
         return {"lock_overlap": 100, "pfd_wrong_pairings": 0, "cp_buffer_phase_margin": 90,
-                "locked_held": 0, "locked_periods": 1.0, "startup": 20, "lock_time": 200}.get(row, 1.0)
+                "locked_held": 0, "locked_periods": 1.0, "startup": 20, "lock_time": 200,
+                "edge_odd_sequences": 0}.get(row, 1.0)
     make_runs(tmp_path, figure)
     output = tmp_path / "crossings.rst"
     text = crossings.table(runs=str(tmp_path), output=str(output))

@@ -106,7 +106,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
     make typical    # lock the DLL from power-up, then convert the four test pairs at tt
     make test       # the project's tests, then signoff run on each configuration in signoff/
 
-`make corners` runs the lock and the conversion at every corner and the line's mismatch run. `make layout`, `make trim`, `make model` and `make datasheet` are not built yet and say so.
+`make corners` runs the lock and the conversion at every corner and the line's mismatch run. `make sequences` runs the whole macro at tt through starts right after ready, from power-up and after rst_n, a reset during a conversion, a lone stop and two starts before a stop (doc/notes/sequences.md). `make layout` draws the delay line in Magic and runs signoff/listra_delay_line.toml on it: DRC, LVS, the capacitance extraction and the line's delay at vctrl = vdda (doc/notes/layout.md). `make trim`, `make model` and `make datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
@@ -118,5 +118,6 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | listra/ | measurement code run by the benches (Python) |
 | tests/ | pytest tests of the measurement code, the logic's Icarus testbenches, test inputs in tests/cases/ |
 | synth/, flow/ | Yosys script and the stock OpenROAD flow set-up for the logic |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws the delay line |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table, CPU times, and notes on each design failure in doc/notes/ |
