@@ -267,7 +267,8 @@ part is not built yet, ``signoff/pending`` lists it.
        10 ps at ff_cold.
      - (not done yet)
      - ``phase_error`` at every corner: with the macro's loads and the lock
-       detector it is +8.7 ps at tt and +20.2 ps at ss_cold (pending).
+       detector it is +8.2 ps at tt and +18.8 ps at ss_cold (CI of e1b9586),
+       with 1.2 ps of margin; the 5 ps margin is pending.
    * - F9
      - medium
      - The stagger chain had no row.

@@ -44,52 +44,52 @@ where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the n
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet) and come from the `.ci/run` of commit 05a2028 on a clean clone (`signoff run signoff/listra.toml`), except where a row names another run. No figure comes from the model, which is not built yet.
+All figures come from the `.ci/run` of commit e1b9586 on a clean clone (`signoff run` on each configuration in signoff/), except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
 
 The whole macro converts the four test pairs at every corner, with every analog block as transistors and the logic in Icarus through d_cosim (convert bench, schematic). The DLL first locks from power-up with the macro's loads, and the whole macro then starts from that state (doc/notes/convert.md):
 
 | Corner | 4.1 ns | 9.7 ns | 15.3 ns | 24.9 ns | Largest error | Less the corner's mean | Phase error while converting | Power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | -14.7 ps | 3.12 mW |
-| ss_cold | 65 | 154 | 244 | 397 | 87.5 ps | 25.0 ps | +28.0 ps (unmet) | 2.71 mW |
-| ss_hot | 65 | 154 | 244 | 398 | 75.0 ps | 28.1 ps | -7.6 ps | 2.79 mW |
-| ff_cold | 65 | 155 | 245 | 399 | 37.5 ps | 37.5 ps | -16.9 ps | 3.56 mW |
-| ff_hot | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | -24.4 ps (unmet) | 3.83 mW |
+| tt | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | +16.1 ps | 3.12 mW |
+| ss_cold | 65 | 154 | 244 | 398 | 75.0 ps | 28.1 ps | +31.9 ps (unmet) | 2.70 mW |
+| ss_hot | 65 | 154 | 244 | 397 | 87.5 ps | 25.0 ps | +11.0 ps | 2.79 mW |
+| ff_cold | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | -25.4 ps (unmet) | 3.56 mW |
+| ff_hot | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | -19.3 ps | 3.84 mW |
 
-Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.81 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row.
+Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.80 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row.
 
 The locked phase error of the lock run and of the whole macro, each a mean over eight periods (convert bench, schematic), must agree within 5 ps:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| lock run | +8.7 ps | +20.2 ps | +5.6 ps | +7.3 ps | +2.7 ps |
-| whole macro | -0.4 ps | +20.2 ps | +0.9 ps | -1.5 ps | -6.1 ps |
-| difference | -9.2 ps (unmet) | +0.0 ps | -4.7 ps | -8.7 ps (unmet) | -8.9 ps (unmet) |
+| lock run | +8.2 ps | +18.8 ps | +5.1 ps | +7.3 ps | +2.6 ps |
+| whole macro | +7.1 ps | +22.8 ps | +4.7 ps | +3.4 ps | -1.2 ps |
+| difference | -1.1 ps | +4.1 ps | -0.4 ps | -3.9 ps | -3.8 ps |
 
 The DLL from power-up, with the macro's loads: catches, stagger chains, the banks' input side and the supply through 0.5 ohm (lock bench, schematic):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Start-up | 50 ns | 3.48 ns | 9.27 ns | 4.52 ns | 2.52 ns | 5.05 ns |
-| Lock time | 400 ns | 164.6 ns | 220.6 ns | 260.6 ns | 124.5 ns | 140.5 ns |
+| Start-up | 50 ns | 4.01 ns | 9.33 ns | 5.21 ns | 2.94 ns | 5.05 ns |
+| Lock time | 400 ns | 164.6 ns | 220.6 ns | 260.6 ns | 128.5 ns | 140.5 ns |
 | Locked periods | 0.9 to 1.1 | 1.002 | 1.005 | 1.001 | 1.002 | 1.001 |
-| Static phase error | +-20 ps | +8.7 ps | +20.2 ps (unmet) | +5.4 ps | +7.3 ps | +2.7 ps |
-| Slot DNL | 30 ps | 8.1 ps | 19.0 ps | 5.5 ps | 7.3 ps | 4.3 ps |
-| Slot INL | 30 ps | 8.1 ps | 19.0 ps | 5.5 ps | 7.3 ps | 5.2 ps |
-| up/dn overlap at the PFD's flip-flops | 150 ps | 135.9 ps | 188.4 ps (unmet) | 199.2 ps (unmet) | 108.6 ps | 118.4 ps |
-| locked after the lock time | 0 to 50 periods | 16.2 | 11.2 | 5.2 | 16.1 | 17.1 |
+| Static phase error | +-20 ps | +8.2 ps | +18.8 ps | +4.9 ps | +7.3 ps | +2.6 ps |
+| Slot DNL | 30 ps | 6.8 ps | 16.7 ps | 4.2 ps | 6.9 ps | 3.9 ps |
+| Slot INL | 30 ps | 6.8 ps | 16.7 ps | 4.2 ps | 6.9 ps | 4.8 ps |
+| up/dn overlap at the PFD's flip-flops | 150 ps | 135.8 ps | 188.5 ps (unmet) | 199.2 ps (unmet) | 108.7 ps | 118.3 ps |
+| locked after the lock time | 0 to 50 periods | 16.2 | 12.2 | 5.2 | 15.1 | 17.1 |
 | locked falling once risen | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Slot INL's stretch goal of 15 ps is missed at ss_cold.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Slot INL over 16 mismatch samples | 40 ps | 14.2 to 73.0 ps, five samples above 40 ps (unmet); the line's own INL is 16.3 to 35.4 ps, and each sample's static phase error -30.0 to +68.4 ps | tt | line_mismatch |
+| Slot INL over 16 mismatch samples | 40 ps | 14.7 to 72.4 ps, five samples above 40 ps (unmet); the line's own INL is 16.0 to 34.9 ps, and each sample's static phase error -30.7 to +68.2 ps | tt | line_mismatch |
 | Harmonic-lock detector at one, two and three periods and a short line | right | right | all | lock_detect |
 | Pump buffer phase margin | 60 deg | 105.3 deg (ff_hot) to 143.7 deg (ss_cold) | all | cp_buffer |
 | PFD wrong pairings over the release sweep | 0 | 0 | tt | pfd_release |
 | Latch decisions, 2 mV to 900 mV | all right | all right | all | latch |
-| Edge catches | all right | all right | all | edge |
+| Edge catches, and their wrong outcomes over two starts, a lone stop and a start right after ready | all right, 0 | all right, 0 | all | edge |
 | A 9.7 ns pair read by the logic inside ngspice | right | code 155 | all | cosim |
 | Logic testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL | logic |
 | Setup and hold slack, routed logic | 0 ns | 0.435 ns, 0.122 ns | slow, fast | flow (routed layout) |
@@ -97,7 +97,18 @@ Slot INL's stretch goal of 15 ps is missed at ss_cold.
 | Clock less tap arrival at the capture flip-flops | 0.8 ns | 0.11 ns | slow | flow |
 | Rms precision, model agreement | 35 ps, 70 ps | not measured, the model is not built | | |
 
-The rows of the specification that are not met yet, and the parts not built yet, are listed with their best figure and reason in signoff/pending, which CI prints.
+The drawn delay line (signoff/listra_delay_line.toml, extracted layout, doc/notes/layout.md):
+
+| Check | Limit | Figure |
+|---|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 | 0 |
+| LVS | match | 204 devices and 38 ports match |
+| Line delay at vctrl = vdda | 3.2 ns | 2.26 ns at tt, 3.01 ns at ss_cold, 1.88 ns at ff_hot |
+| Wiring capacitance | | 515.5 fF, 7.2 fF on each of ph1p to ph16p |
+
+The DLL's rows above still run on the schematic line. On the extracted line the DLL locks at tt with a phase error of +16.4 ps, and at ss_cold it has not settled by the end of the lock run (signoff/pending, extracted_line).
+
+The rows of the specification that are not met yet, and the parts not built yet, are listed with their best figure and reason in signoff/pending, which CI prints. Figures at the crossings of supply, temperature, process and passives outside the five corners are in doc/crossings.rst.
 
 ## Using it
 

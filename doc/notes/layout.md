@@ -61,9 +61,9 @@ Line delay at vctrl = vdda, from ph0's crossing to ph16's (line_alone in the sig
 
 The row line_short_enough holds the line to 0.8 of the 4 ns period at vctrl = vdda, so the loop always starts short of one period. The schematic figures are without any wire load, since the element's 3 fF estimate is gone (see below). The extracted line is about 75% slower than the bare schematic, and at ss_cold it has 6% of margin left.
 
-The DLL lock bench at tt on the extracted line is in the table below, against the CI run of the schematic line (lock, tt).
+The DLL lock bench at tt on the extracted line is in the table below, against the CI run of 05a2028 on the schematic line (lock, tt), which still had the 3 fF estimate inside the element.
 
-| Row | Limit | Schematic (CI) | Extracted line |
+| Row | Limit | Schematic (CI of 05a2028) | Extracted line |
 |---|---|---|---|
 | Start-up | 50 ns | 3.48 ns | 8.91 ns |
 | Lock time | 400 ns | 164.6 ns | 208.5 ns |
@@ -78,7 +78,7 @@ The DLL lock bench at tt on the extracted line is in the table below, against th
 
 The same bench on the extracted line at the corners where the schematic is weakest and strongest:
 
-| Row | ss_cold, schematic (CI) | ss_cold, extracted | ff_hot, schematic (CI) | ff_hot, extracted |
+| Row | ss_cold, schematic (CI of 05a2028) | ss_cold, extracted | ff_hot, schematic (CI of 05a2028) | ff_hot, extracted |
 |---|---|---|---|---|
 | Lock time | 220.6 ns | not settled by 321 ns | 140.5 ns | 160.5 ns |
 | Static phase error | +20.2 ps | -26 ps at the end, still closing | +2.7 ps | +6.6 ps |
