@@ -246,8 +246,9 @@ part is not built yet, ``signoff/pending`` lists it.
        ready with it, and a loss during a conversion ends it in overflow.
      - The lock bench prints when locked rises against the lock time and
        whether it drops (``locked_after_lock``, ``locked_held``); the logic
-       testbench drops locked before, during and after conversions. The
-       whole-macro start after ready from power-up is pending.
+       testbench drops locked before, during and after conversions.
+       ``make sequences`` runs the whole macro from power-up and after rst_n
+       with starts right after ready; its first run did not finish (pending).
    * - F6
      - high
      - A fired latch loads its phase with 10.3 fF against 3.84 fF idle, so the

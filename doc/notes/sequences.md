@@ -29,3 +29,6 @@ Each run prints its count of wrong outcomes (power_up_wrong_outcomes and reset_w
 The overflow of a start with no stop needs 260 periods (1.04 us) of the whole macro, about 90 CPU minutes at tt, and is left out. The logic testbench covers it (doc/notes/logic.md).
 
 ## Results
+
+The first run at tt (`make sequences` on the tree of e1b9586, schematic) had not finished its power-up run after more than two CPU hours. The same deck cut to its first 5 ns took 72 CPU seconds, 38 of them set-up, so about 7 CPU seconds a nanosecond, and the same with the trigger's two lines replaced by resistors. The slowdown therefore comes later in the run, and its cause is not found yet. No outcome of these sequences is recorded so far; signoff/pending keeps the item open.
+
