@@ -30,5 +30,5 @@ The overflow of a start with no stop needs 260 periods (1.04 us) of the whole ma
 
 ## Results
 
-The first run at tt (`make sequences` on the tree of e1b9586, schematic) had not finished its power-up run after more than two CPU hours. The same deck cut to its first 5 ns took 72 CPU seconds, 38 of them set-up, so about 7 CPU seconds a nanosecond, and the same with the trigger's two lines replaced by resistors. The slowdown therefore comes later in the run, and its cause is not found yet. No outcome of these sequences is recorded so far; signoff/pending keeps the item open.
+The first run at tt (`make sequences` on the tree of e1b9586, schematic) did not finish its power-up run: signoff stopped the bench at its 150-minute time-out, with the machine shared with CI and other runs for most of that time. The same deck cut to its first 5 ns took 72 CPU seconds, 38 of them set-up, so about 7 CPU seconds a nanosecond, and the same with the trigger's two lines replaced by resistors. The slowdown therefore comes later in the run, and its cause is not found yet. No outcome of these sequences is recorded so far; signoff/pending keeps the item open.
 
