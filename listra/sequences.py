@@ -113,6 +113,8 @@ def judge_power_up(t, run, level):
     if len(ready) == 0:
         raise BenchError("ready never rose after power-up")
     found = conversions(t, run, level)
+    if not found:
+        raise BenchError("no conversion ended in done after power-up")
     lines = [f"Power-up: locked at {locked[0] * 1e9:.2f} ns, ready at {ready[0] * 1e9:.2f} ns"]
     wrong = int(ready[0] < locked[0])
     for start, stop, done, code in found:

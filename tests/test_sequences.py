@@ -66,3 +66,19 @@ def test_pwl_times_rise_strictly():
                  sequences.gate_pwl([(0.0, 30.0), (84.0, 100.0)]), sequences.gate_pwl([(5.0, 10.0)])):
         times = [float(word[:-1]) for word in text.split()[::2]]
         assert all(b > a for a, b in zip(times, times[1:])), text
+
+
+def test_power_up_without_a_conversion_fails():
+    t, run = synthetic([], [], [], [])
+    run["locked"] = np.where(t > 50e-9, 1.8, 0.0)
+    run["ready"] = np.where(t > 60e-9, 1.8, 0.0)
+    with pytest.raises(convert.BenchError):
+        sequences.judge_power_up(t, run, 0.9)
+
+
+def test_power_up_counts_ready_before_locked_and_a_wrong_code():
+    t, run = synthetic([70e-9], [79.7e-9], [110e-9], [170])
+    run["locked"] = np.where(t > 65e-9, 1.8, 0.0)
+    run["ready"] = np.where(t > 60e-9, 1.8, 0.0)
+    wrong, count, _ = sequences.judge_power_up(t, run, 0.9)
+    assert (wrong, count) == (2, 1)
