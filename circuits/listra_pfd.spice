@@ -73,10 +73,12 @@ XREIP enable enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 a
 XREIN enable enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ref and fb flip-flops
-* Their clear pull-down is starved, like the two gates that close the
-* reset loop, so the up/dn overlap follows the slot across corners.
-* 40 um starvers set the overlap near 125 ps at lock (tt, vctrl 0.87 V).
-* The NOR is 1.26/0.84 so that clear stays lightly loaded.
+* The reset loop is plain logic: the 40 um starvers it had on vctrl and vbp
+* hardly starved and did not make the overlap track the slot, so they went, with
+* 0.85 pF of gate on vctrl and vbp. The slave NAND's 2.52 um pull-ups give upq and
+* dnq a sharp rising edge, on which every later gate of the loop and the drivers
+* depends; its 1.68 um clear pull-down and the 0.84 um slave pass gates shorten
+* the overlap to within 150 ps at ss (doc/notes/pfd_overlap.md).
 * The clear pulse ends as soon as up and dn fall, which at ss_cold is
 * too soon for the NAND path to flip the master while the clock is high,
 * so an NMOS on clear pulls the master node down directly.
@@ -96,14 +98,12 @@ XFUTMP fu_m1 fu_ckb fu_mf vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 * clears the master within a short clear pulse
 XFUMC fu_m1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * slave
-XFUTSN fu_s1 ref fu_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFUTSP fu_s1 fu_ckb fu_m2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFUSNPA fu_sn_s fu_s1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XFUSNPB upq clear fu_sn_s vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XFUTSN fu_s1 ref fu_m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFUTSP fu_s1 fu_ckb fu_m2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFUSNPA fu_sn_s fu_s1 vdda vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.6 ps=10.6
+XFUSNPB upq clear fu_sn_s vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.6 ps=10.6
 XFUSNNA upq fu_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XFUSNNB upq clear fu_rs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* starved clear, third transition of the reset loop
-XFUSNNS fu_rs vctrl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XFUSNNB upq clear vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XFUSFP fu_sf upq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XFUSFN fu_sf upq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFUTFN fu_s1 fu_ckb fu_sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -124,14 +124,12 @@ XFDTMP fd_m1 fd_ckb fd_mf vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 * clears the master within a short clear pulse
 XFDMC fd_m1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * slave
-XFDTSN fd_s1 fb fd_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFDTSP fd_s1 fd_ckb fd_m2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFDSNPA fd_sn_s fd_s1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XFDSNPB dnq clear fd_sn_s vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XFDTSN fd_s1 fb fd_m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFDTSP fd_s1 fd_ckb fd_m2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFDSNPA fd_sn_s fd_s1 vdda vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.6 ps=10.6
+XFDSNPB dnq clear fd_sn_s vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.6 ps=10.6
 XFDSNNA dnq fd_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XFDSNNB dnq clear fd_rs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* starved clear, third transition of the reset loop
-XFDSNNS fd_rs vctrl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XFDSNNB dnq clear vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XFDSFP fd_sf dnq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XFDSFN fd_sf dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFDTFN fd_s1 fd_ckb fd_sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -139,45 +137,54 @@ XFDTFP fd_s1 fb fd_sf vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 
 * reset loop
 * AND stack split in two with swapped inputs: up and dn see one load
+* 1.68 um: both_b falls within the flip-flops' rising edge
 XRAPA both_b upq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XRAPB both_b dnq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRANA1 both_b upq ra_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XRANB1 ra_s1 dnq ra_sn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XRANB2 both_b dnq ra_s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XRANA2 ra_s2 upq ra_sn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* first transition of the reset loop
-XRANS ra_sn vctrl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* twice the NMOS starvers: second transition of the reset loop
-XRCPS rc_sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XRCPA clear enable rc_sp vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XRCPB clear both_b rc_sp vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XRANA1 both_b upq ra_s1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XRANB1 ra_s1 dnq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XRANB2 both_b dnq ra_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XRANA2 ra_s2 upq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* clear = NAND(enable, both_b); 7.56 um pull-ups charge the clear net fast
+XRCPA clear enable vdda vdda sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.19 as=2.19 pd=15.6 ps=15.6
+XRCPB clear both_b vdda vdda sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.19 as=2.19 pd=15.6 ps=15.6
 XRCNA clear enable rc_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XRCNB rc_s both_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XRIP clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XRIN clearb clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* complementary outputs for the steering switches
-* a pass gate in the inverting path matches the second inverter
-* dn's last stages 1.68/0.84 for the switch gates and their wire
-* up's last stages pull down hard and up weakly (0.42/1.68): a PMOS switch
-* turns on with its gate falling, so the switch that takes the up current
-* turns on before its partner turns off (make before break); this moved the
-* static phase error at tt from +25.0 to -3.7 ps (development deck, schematic)
-XUO1P upq_b upq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XUO1N upq_b upq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUO2P up upq_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUO2N up upq_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XUPN upq_p vdda upq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUPP upq_p vss upq vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUO3P upb upq_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUO3N upb upq_p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XDO1P dnq_b dnq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDO1N dnq_b dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDO2P dn dnq_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XDO2N dn dnq_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDPN dnq_p vdda dnq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDPP dnq_p vss dnq vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDO3P dnb dnq_p vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XDO3N dnb dnq_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* switch drivers
+* Each pair is timed so that one of its two switches always conducts (make
+* before break): the switch to vctrl turns on one stage before the dump switch
+* turns off, and stays on until the dump switch is on again. The PMOS up switches
+* need it, since their sources sit near 1.05 V and both would be off at a
+* mid-rail crossing. dn is built the same way, so that up and dn pass their
+* charge alike. Every switch gate is driven by one full-strength stage. The gates
+* swing rail to rail for aligned edges, but the lagging pair's dump switch does
+* not within a short lagging pulse (doc/notes/pfd_release_corners.md).
+* one equal load on upq and dnq
+XUO1P upq_b upq vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XUO1N upq_b upq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDO1P dnq_b dnq vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XDO1N dnq_b dnq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* up: a chain of three stages; upb = NOR(upq_f, up) turns on first and off last
+XUO2P upq_f upq_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XUO2N upq_f upq_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XUO3P upq_t upq_f vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XUO3N upq_t upq_f vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XUO4P up upq_t vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XUO4N up upq_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XUBP1 ub_s upq_f vdda vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XUBP2 upb up ub_s vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XUBN1 upb upq_f vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XUBN2 upb up vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* dn: dnb two stages after dnq_b; dn = NAND(dnq_b, dnb) turns on first and off last
+XDO2P dnq_f dnq_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XDO2N dnq_f dnq_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XDO3P dnb dnq_f vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XDO3N dnb dnq_f vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XDNP1 dn dnq_b vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XDNP2 dn dnb vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XDNN1 dn dnq_b dn_s vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XDNN2 dn_s dnb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 .ends

@@ -8,11 +8,18 @@ import numpy as np
 
 from listra.wave import WaveError, crossings, read_wrdata
 
-SIGNALS = ["ref", "fb", "hold", "up", "dn"]
+# up and dn are the flip-flop outputs; the four gates are the steering switches
+SIGNALS = ["ref", "fb", "hold", "up", "dn", "up_gate", "upb_gate", "dn_gate", "dnb_gate"]
 PATTERN = "pfd_release_*.txt"
 
 # up and dn of one reset fall within this of each other
 SAME_RESET = 100e-12
+
+# a slightly slow line: fb this long after a ref edge still pairs with it
+LATE = 0.5e-9
+
+# the switch gates settle within this after the flip-flops fall
+GATE_SETTLE = 300e-12
 
 
 def pulses(t, v, level):
@@ -26,11 +33,25 @@ def pulses(t, v, level):
     return result
 
 
-def check_run(t, signals):
-    """Wrong pairings, overlaps and checked pairs of one release.
+def gate_swing(t, signals, start, end, supply):
+    """Smallest swing of the four switch gates over one pulse, as a fraction of the supply."""
+    window = (t >= start) & (t <= end)
+    if not np.any(window):
+        raise WaveError("no samples within a pulse")
+    return min(
+        np.max(signals["up_gate"][window]) / supply,
+        1 - np.min(signals["upb_gate"][window]) / supply,
+        np.max(signals["dn_gate"][window]) / supply,
+        1 - np.min(signals["dnb_gate"][window]) / supply,
+    )
 
-    A pair is right when dn leads up by the offset of fb from its nearest
-    ref edge, to within a quarter period. A pulse without a partner, a pulse
+
+def check_run(t, signals):
+    """Wrong pairings, overlaps, checked pairs and switch-gate swings of one release.
+
+    A pair is right when dn leads up by the offset of fb from the ref edge it
+    belongs to, to within a quarter period: the first ref edge after fb, or one
+    up to LATE before it. A line shorter than half a period therefore gives dn. A pulse without a partner, a pulse
     while hold is high, a second pair in one period and a missing period all
     count as wrong.
     """
@@ -44,8 +65,13 @@ def check_run(t, signals):
     released = hold[0]
     end = t[-1]
 
-    nearest = ref[np.argmin(np.abs(fb[:, None] - ref[None, :]), axis=1)]
-    offset = float(np.median(fb - nearest))
+    # fb pairs with the first ref edge after it, or with one up to LATE before it
+    later = ref[None, :] > fb[:, None] - LATE
+    if not np.all(np.any(later, axis=1)):
+        fb = fb[np.any(later, axis=1)]
+        later = later[np.any(later, axis=1)]
+    paired = ref[np.argmax(later, axis=1)]
+    offset = float(np.median(fb - paired))
 
     up = pulses(t, signals["up"], level)
     dn = pulses(t, signals["dn"], level)
@@ -53,7 +79,9 @@ def check_run(t, signals):
     up = [p for p in up if p[0] >= released]
     dn = [p for p in dn if p[0] >= released]
 
+    supply = float(np.max(signals["ref"]))
     overlaps = []
+    swings = []
     used = set()
     right = []
     for up_rise, up_fall in up:
@@ -74,6 +102,7 @@ def check_run(t, signals):
         if abs((dn_rise - up_rise) - offset) < period / 4:
             right.append(up_rise)
             overlaps.append(min(up_fall, dn_fall) - max(up_rise, dn_rise))
+            swings.append(gate_swing(t, signals, min(up_rise, dn_rise), max(up_fall, dn_fall) + GATE_SETTLE, supply))
         else:
             wrong += 1
     for index, (dn_rise, dn_fall) in enumerate(dn):
@@ -91,7 +120,7 @@ def check_run(t, signals):
             wrong += near - 1
         elif near == 0 and released + 2.5 * period < edge < end - period:
             wrong += 1
-    return wrong, overlaps, len(right)
+    return wrong, overlaps, len(right), swings
 
 
 def main(directory):
@@ -101,14 +130,16 @@ def main(directory):
     wrong = 0
     pairs = 0
     overlaps = []
+    swings = []
     for path in files:
         t, signals = read_wrdata(path, SIGNALS)
-        run_wrong, run_overlaps, run_pairs = check_run(t, signals)
+        run_wrong, run_overlaps, run_pairs, run_swings = check_run(t, signals)
         if run_wrong:
             print(f"{os.path.basename(path)}: {run_wrong} wrong")
         wrong += run_wrong
         pairs += run_pairs
         overlaps.extend(run_overlaps)
+        swings.extend(run_swings)
     if not overlaps:
         raise WaveError("no right pair in any run")
     print(f"releases = {len(files)}")
@@ -116,6 +147,7 @@ def main(directory):
     print(f"wrong_pairings = {wrong}")
     print(f"overlap_ps = {max(overlaps) * 1e12:.1f}")
     print(f"overlap_min_ps = {min(overlaps) * 1e12:.1f}")
+    print(f"switch_swing_pct = {min(swings) * 100:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,55 @@
+# PFD release at every corner, and switch drivers that finish their swing
+
+The release bench (benches/pfd_release.sp) counted 150 to 175 wrong pairings at ss over 64 releases, and the row ran at tt only. Two things were wrong. The bench judged up at the switch driver, whose weak pull-up (0.42/1.68) reached only 0.7 to 0.85 V within the overlap pulse at ss, below the checker's mid-rail level. And the sweep's start-up case used a 3.2 ns line, where the line at vctrl = vdda is 1.65 ns at tt and shorter at ff.
+
+## Bench
+
+The bench now judges the pairing at the flip-flop outputs (upq and dnq), where the detector decides. It writes the four switch gates too, and listra.pfd_release prints the smallest swing of any of them over any right pair as switch_swing_pct, a percentage of the supply.
+
+Each corner runs at its own locked vctrl and starts its sweep from its own shortest line. The deck tells the corners apart by supply and temperature and takes both values from this table:
+
+| Corner | Locked vctrl (V) | Shortest line (ps) |
+|---|---|---|
+| tt | 0.875 | 1645 |
+| ss_cold | 0.917 | 2163 |
+| ss_hot | 0.882 | 2125 |
+| ff_cold | 0.879 | 1303 |
+| ff_hot | 0.850 | 1391 |
+
+The locked vctrl is the mean over the last 32 ns of the lock bench (run a3 of doc/notes/pump_margin.md, schematic). The shortest line is the line at vctrl = vdda with the reference buffer and all 34 phase buffers, from buffered ph0 to buffered ph16 (development deck, schematic). A first version measured it inside the bench, but the line then stayed in every one of the 80 transients and the run at tt would have taken about 40 CPU minutes. The table must be renewed when the line, its buffers or the pump change.
+
+The release is swept over one period in 16 steps for line delays of the shortest line, the midpoint between it and one period, 3.94 ns, 4 ns and 4.06 ns, 80 releases in all. The row pfd_wrong_pairings now holds at every corner.
+
+The check in listra.pfd_release took the ref edge nearest to each fb edge as its partner. That is wrong for a line shorter than half a period, which at tt and ff the shortest line is (1.30 to 1.65 ns): the PFD then rightly pairs fb n with ref n+1 and gives dn, and the check counted 88 wrong pairings at tt, all of them at the 1645 ps line. fb now belongs to the first ref edge after it, or to one up to 0.5 ns before it (a slightly slow line), and the tests cover a line of 0.4 periods both ways.
+
+## Switch drivers
+
+The up switches are PMOS with their sources near 1.05 V, so at a mid-rail crossing of up and upb both are off, and the charge on their common node then goes to the dump node. The weak pull-up of the old drivers kept one switch on by making the other slow to turn off, which left up short of the rail at ss. The drivers now keep one switch on by timing, with full-strength stages:
+
+- upq and dnq each drive one 1.68/0.84 inverter and nothing else, so both see one load.
+- up comes from a chain of three inverters after upq_b. upb = NOR(upq_f, up), a single stage on the switch gate, falls one stage before up rises and rises only once up has fallen.
+- dn is built the same way with NMOS sense: dnb comes two inverters after dnq_b, and dn = NAND(dnq_b, dnb) rises one stage before dnb falls and falls only once dnb has risen.
+
+In the development deck (one aligned release at each corner's estimated locked vctrl, schematic) the gates reach 1.68 V or more at ss (up) and within 0.13 V of ground (upb), and there is no instant at which both up switch gates are above 0.55 V or both dn switch gates below 0.55 V at any corner.
+
+The release bench shows where this still falls short. When one flip-flop leads by 60 ps, the other one's output is a short pulse with slow edges, and the dump switch of its pair, whose window is its pulse less about two stages, barely moves. At tt with the line at 4.06 ns, dn's pulse at dnq is 98 ps wide at mid-rail, dn's gate is above mid-rail for only 25 ps, and dnb never falls below 0.9 V, so switch_swing_pct is 25%. The dn current then splits between vctrl and the dump node for the whole pulse, and how much of it reaches vctrl depends on the lead in a way that is far from linear near lock. That is a likely cause of the wander in doc/notes/pump_margin.md, and was not tested further. The drivers therefore meet the requirement only for aligned edges, not for the shortest pulse, which is the lagging side's.
+
+## Attempts
+
+1. Delay d of two small inverters on upq_b, up = NOR(upq_b, upq_bd), upb = AND(upq_b, upq_bd), all from the old slow upq. up never rose: the window for it is the pulse less d and less the chain's own delay, and with upq rising over 150 ps nothing was left (development deck, tt and ss).
+2. A cross-coupled pair (upb = NOR(upq, up), up = NOR(upq_b, upb)) through two inverters each. The chain was too slow for a 130 ps pulse at ss_hot: upb reached only 1.10 V and up did not rise.
+3. The same after the flip-flop outputs were sharpened (doc/notes/pfd_overlap.md), with delay taps of one stage: upb and dn swung fully, but up reached 0.30 V and dnb stayed near 1.6 V at ss_hot, because their windows were the pulse less two stages.
+4. The committed form above: the switch to vctrl is driven by a gate that closes the interlock, the dump switch by a plain chain, so only the dump switch's window shrinks, by one stage at each end. It swings fully for aligned edges but not on the lagging side (above).
+
+## Results
+
+pfd_release, schematic.
+
+| Corner | Shortest line | Releases | Pairs | Wrong | Overlap max | Overlap min | Swing | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1645 ps | 80 | 278 | 0 | 107.0 ps | 96.9 ps | 25.0% | 252 s |
+| ss_cold | 2163 ps | 80 | 281 | 0 | 130.5 ps | 120.9 ps | 72.7% | 268 s |
+| ss_hot | 2125 ps | 80 | 281 | 0 | 142.8 ps | 127.9 ps | 19.2% | 296 s |
+| ff_cold | 1303 ps | 80 | 276 | 0 | 78.5 ps | 72.6 ps | 51.1% | 312 s |
+FFHOT
+The tt figures are the post script of this commit run again on the waveforms of the run, which had counted the 88 pairings of the 1645 ps line as wrong under the old rule. The run takes 4.2 to 5.2 CPU minutes a corner, against 3.7 at tt before, for its 80 releases instead of 64.
