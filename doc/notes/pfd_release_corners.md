@@ -51,5 +51,6 @@ pfd_release, schematic.
 | ss_cold | 2163 ps | 80 | 281 | 0 | 130.5 ps | 120.9 ps | 72.7% | 268 s |
 | ss_hot | 2125 ps | 80 | 281 | 0 | 142.8 ps | 127.9 ps | 19.2% | 296 s |
 | ff_cold | 1303 ps | 80 | 276 | 0 | 78.5 ps | 72.6 ps | 51.1% | 312 s |
-FFHOT
-The tt figures are the post script of this commit run again on the waveforms of the run, which had counted the 88 pairings of the 1645 ps line as wrong under the old rule. The run takes 4.2 to 5.2 CPU minutes a corner, against 3.7 at tt before, for its 80 releases instead of 64.
+| ff_hot | 1391 ps | 80 | 277 | 0 | 91.9 ps | 82.7 ps | 23.5% | 342 s |
+
+The tt figures are the post script of this commit run again on the waveforms of the run, which had counted the 88 pairings of the 1645 ps line as wrong under the old rule. The run takes 4.2 to 5.7 CPU minutes a corner, against 3.7 at tt before, for its 80 releases instead of 64.
