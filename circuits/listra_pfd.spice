@@ -75,7 +75,7 @@ XREIN enable enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * ref and fb flip-flops
 * The reset loop is plain logic: the 40 um starvers it had on vctrl and vbp
 * hardly starved and did not make the overlap track the slot, so they went, with
-* 0.85 pF of gate on vctrl and vbp. The slave NAND's 2.52 um pull-ups give upq and
+* 0.85 pF of gate on vctrl and vbp. The slave NAND's 5.04 um pull-ups give upq and
 * dnq a sharp rising edge, on which every later gate of the loop and the drivers
 * depends; its 1.68 um clear pull-down and the 0.84 um slave pass gates shorten
 * the overlap to within 150 ps at ss (doc/notes/pfd_overlap.md).
@@ -152,39 +152,28 @@ XRCNB rc_s both_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.36
 XRIP clearb clear vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XRIN clearb clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* switch drivers
-* Each pair is timed so that one of its two switches always conducts (make
-* before break): the switch to vctrl turns on one stage before the dump switch
-* turns off, and stays on until the dump switch is on again. The PMOS up switches
-* need it, since their sources sit near 1.05 V and both would be off at a
-* mid-rail crossing. dn is built the same way, so that up and dn pass their
-* charge alike. Every switch gate is driven by one full-strength stage. The gates
-* swing rail to rail for aligned edges, but the lagging pair's dump switch does
-* not within a short lagging pulse (doc/notes/pfd_release_corners.md).
-* one equal load on upq and dnq
-XUO1P upq_b upq vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XUO1N upq_b upq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDO1P dnq_b dnq vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XDO1N dnq_b dnq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* up: a chain of three stages; upb = NOR(upq_f, up) turns on first and off last
-XUO2P upq_f upq_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XUO2N upq_f upq_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XUO3P upq_t upq_f vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XUO3N upq_t upq_f vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XUO4P up upq_t vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XUO4N up upq_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XUBP1 ub_s upq_f vdda vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XUBP2 upb up ub_s vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XUBN1 upb upq_f vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XUBN2 upb up vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-* dn: dnb two stages after dnq_b; dn = NAND(dnq_b, dnb) turns on first and off last
-XDO2P dnq_f dnq_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XDO2N dnq_f dnq_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XDO3P dnb dnq_f vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XDO3N dnb dnq_f vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XDNP1 dn dnq_b vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XDNP2 dn dnb vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XDNN1 dn dnq_b dn_s vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XDNN2 dn_s dnb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* complementary outputs for the steering switches
+* a pass gate in the inverting path matches the second inverter
+* dn's last stages 1.68/0.84 for the switch gates and their wire
+* up's last stages pull down hard and up weakly (0.42/1.68): a PMOS switch
+* turns on with its gate falling, so the switch that takes the up current
+* turns on before its partner turns off (make before break); this moved the
+* static phase error at tt from +25.0 to -3.7 ps (development deck, schematic)
+XUO1P upq_b upq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XUO1N upq_b upq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUO2P up upq_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUO2N up upq_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XUPN upq_p vdda upq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUPP upq_p vss upq vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUO3P upb upq_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUO3N upb upq_p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XDO1P dnq_b dnq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDO1N dnq_b dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDO2P dn dnq_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XDO2N dn dnq_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDPN dnq_p vdda dnq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDPP dnq_p vss dnq vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDO3P dnb dnq_p vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XDO3N dnb dnq_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends

@@ -16,11 +16,11 @@ The PFD is the usual tri-state detector: a flip-flop on ref (buffered ph0p) rais
 
 The overlap of up and dn is the delay of the reset loop: up and dn both high, the AND gate falls, the clear rises, and the flip-flop outputs fall. The loop is plain logic. It was built with starvers on vctrl and vbp so that the overlap would follow the slot, but at 40 um they hardly starved, and the overlap reached 188 to 199 ps at ss against 150 ps (doc/notes/pfd_overlap.md). The AND gate's NMOS stack is split into two halves with the inputs in swapped order, so up and dn see the same load. The vctrl and vbp ports are kept but not used inside.
 
-The flip-flops' slave NAND has 2.52 um pull-ups, so upq and dnq rise sharply. Each drives one inverter of the switch drivers and the AND gate, and nothing else.
+The flip-flops' slave NAND has 5.04 um pull-ups, so upq and dnq rise sharply. Each drives the AND gate and the first stages of its switch drivers.
 
 ## Switch drivers
 
-Each steering pair is driven so that one of its switches always conducts: the switch to vctrl turns on a stage before the dump switch turns off and turns off only after the dump switch is on again. For up, upb = NOR(upq_f, up) drives the PMOS switch to vctrl and up comes from a chain of inverters after upq; for dn, dn = NAND(dnq_b, dnb) drives the NMOS switch to vctrl and dnb comes from a chain of inverters after dnq. Every switch gate is driven by one full-strength stage. The gates swing rail to rail for aligned edges, but on the lagging side of a lead of some tens of ps the dump switch hardly moves (doc/notes/pfd_release_corners.md).
+upb and dnb go through a pass gate and one inverter, and up and dn through two inverters, so each pair crosses at nearly the same instant at the steering switches. The up pair's last stages pull down hard and up weakly (0.42/1.68). A PMOS switch turns on as its gate falls, so the switch that takes the up current turns on before its partner turns off; the PMOS switches' sources sit near 1.05 V, and at a mid-rail crossing both would be off. The weak pull-up leaves up short of the rail within a short pulse at ss. Drivers that keep one switch on by timing instead, with full-strength stages, were tried and made the loop wander (doc/notes/pfd_release_corners.md), so these stay.
 
 ## Start state
 
@@ -37,7 +37,3 @@ The first reset loop was a plain NAND, two starved inverters and a plain NAND3 i
 At ss_cold (vctrl = 0.974 V) with ref and fb aligned, up and dn pulsed a second time about 1.1 ns after each right pair, 88 extra pairs over the 64 releases. The clear pulse ends as soon as up and dn fall, and at ss_cold that was too short for the master's NAND path to flip the master while the clock was still high, so the master kept its 1 and set the slave again once clear fell. An NMOS on clear now pulls the master node down directly. The check in listra.pfd_release counted those pairs as right at first, since each had the right lead, and it now also counts a second pair in one period as wrong.
 
 The extra NMOS loads clear, and the overlap at alignment grew to 138 ps at tt and 161 ps at ss_cold with 24 um starvers. We widened them to 40 um (80 um for the PMOS), which gives 127 ps at tt and 149 ps at ss_cold for aligned edges.
-
-## Earlier drivers
-
-The first up drivers were inverters with a strong pull-down and a weak pull-up (0.42/1.68), so that the switch taking the current turned on before its partner turned off. That moved the static phase error at tt from +25.0 to -3.7 ps on a development deck, but at ss the weak pull-up took up to only 0.7 to 0.85 V within the pulse, and the dump switch then stayed partly on. The timed drivers above replaced them.

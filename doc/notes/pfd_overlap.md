@@ -24,11 +24,11 @@ Development deck, schematic, vctrl 0.874 V (tt), 0.915 V (ss), 0.878 V (ff_cold)
 | 4 | and the slave NAND's pull-ups 1.26 to 2.52 um, its clear pull-down 0.84 to 1.68 um | 125.3 | 153.4 | 159.9 | 97.5 | 108.1 |
 | 5 | and the AND gate's starver removed, clear's pull-ups 7.56 um | 118.9 | 144.6 | 153.2 | 92.6 | 104.1 |
 | 6 | and the AND gate's NMOS 1.26 to 1.68 um, first output inverters 1.68/0.84 | 114.4 | 140.0 | 145.0 | 90.2 | 100.2 |
-| 7 | and the slave pass gates 0.42 to 0.84 um, slave pull-ups 5.04 um, new switch drivers | 102.9 | 122.7 | 133.1 | 79.2 | 91.6 |
+| 7 | and the slave pass gates 0.42 to 0.84 um, slave pull-ups 5.04 um, timed switch drivers | 102.9 | 122.7 | 133.1 | 79.2 | 91.6 |
 
 Overlap in ps. In step 4 a first try changed only one of the two slave pull-ups, which made the loop asymmetric; the table gives the symmetric result.
 
-The lock bench with step 7 (runs a2 and a3 in doc/notes/pump_margin.md, schematic) gives 96.7 ps at tt and 131.9 ps at ss_cold. The other corners are in the table of doc/notes/pump_margin.md.
+The switch drivers of step 7 were later taken out again (doc/notes/pfd_release_corners.md). With the reset loop of step 7 and the old drivers, the lock bench gives 79.4 to 126.1 ps over the corners that were run (run a6 in doc/notes/pump_margin.md, schematic).
 
 ## What it costs
 

@@ -1,4 +1,4 @@
-# PFD release at every corner, and switch drivers that finish their swing
+# PFD release at every corner, and the switch drivers
 
 The release bench (benches/pfd_release.sp) counted 150 to 175 wrong pairings at ss over 64 releases, and the row ran at tt only. Two things were wrong. The bench judged up at the switch driver, whose weak pull-up (0.42/1.68) reached only 0.7 to 0.85 V within the overlap pulse at ss, below the checker's mid-rail level. And the sweep's start-up case used a 3.2 ns line, where the line at vctrl = vdda is 1.65 ns at tt and shorter at ff.
 
@@ -24,26 +24,22 @@ The check in listra.pfd_release took the ref edge nearest to each fb edge as its
 
 ## Switch drivers
 
-The up switches are PMOS with their sources near 1.05 V, so at a mid-rail crossing of up and upb both are off, and the charge on their common node then goes to the dump node. The weak pull-up of the old drivers kept one switch on by making the other slow to turn off, which left up short of the rail at ss. The drivers now keep one switch on by timing, with full-strength stages:
+The up switches are PMOS with their sources near 1.05 V, so at a mid-rail crossing of up and upb both are off, and the charge on their common node then goes to the dump node. The committed drivers are still the old ones, whose weak pull-up (0.42/1.68) keeps one switch on by making the other slow to turn off. They leave up short of the rail within a short pulse at ss, so the requirement that the up drivers finish their swing within the shortest pulse is not met. Timed drivers with full-strength stages were built and tried (attempts below), and they made the loop wander, so they were taken out again.
 
-- upq and dnq each drive one 1.68/0.84 inverter and nothing else, so both see one load.
-- up comes from a chain of three inverters after upq_b. upb = NOR(upq_f, up), a single stage on the switch gate, falls one stage before up rises and rises only once up has fallen.
-- dn is built the same way with NMOS sense: dnb comes two inverters after dnq_b, and dn = NAND(dnq_b, dnb) rises one stage before dnb falls and falls only once dnb has risen.
+The timed drivers kept one switch of each pair on by timing: upb = NOR(upq_f, up) drove the PMOS switch to vctrl and up came from three inverters after upq_b; dn = NAND(dnq_b, dnb) drove the NMOS switch to vctrl and dnb came from two inverters after dnq_b. In the development deck (one aligned release at each corner's estimated locked vctrl, schematic) the gates reached 1.68 V or more at ss (up) and within 0.13 V of ground (upb), and at no instant were both up switch gates above 0.55 V or both dn switch gates below 0.55 V.
 
-In the development deck (one aligned release at each corner's estimated locked vctrl, schematic) the gates reach 1.68 V or more at ss (up) and within 0.13 V of ground (upb), and there is no instant at which both up switch gates are above 0.55 V or both dn switch gates below 0.55 V at any corner.
-
-The release bench shows where this still falls short. When one flip-flop leads by 60 ps, the other one's output is a short pulse with slow edges, and the dump switch of its pair, whose window is its pulse less about two stages, barely moves. At tt with the line at 4.06 ns, dn's pulse at dnq is 98 ps wide at mid-rail, dn's gate is above mid-rail for only 25 ps, and dnb never falls below 0.9 V, so switch_swing_pct is 25%. The dn current then splits between vctrl and the dump node for the whole pulse, and how much of it reaches vctrl depends on the lead in a way that is far from linear near lock. That is a likely cause of the wander in doc/notes/pump_margin.md, and was not tested further. The drivers therefore meet the requirement only for aligned edges, not for the shortest pulse, which is the lagging side's.
+The release bench showed where they fell short. When one flip-flop leads by 60 ps, the other one's output is a short pulse with slow edges, and the dump switch of its pair, whose window is that pulse less about two stages, barely moves. At tt with the line at 4.06 ns, dn's pulse at dnq was 98 ps wide at mid-rail, dn's gate was above mid-rail for only 25 ps, and dnb never fell below 0.9 V (switch_swing_pct 25%; 19.2 to 72.7% over the corners). The lagging pair's current then splits between vctrl and the dump node for the whole pulse, and how much of it reaches vctrl depends on the lead in a way that is far from linear near lock. In the lock bench this gave limit cycles and jumps of the phase error (runs a2 to a5 of doc/notes/pump_margin.md), and the old drivers with everything else unchanged settle cleanly (run a6). A driver for the dump switch that does not lose two stages of a short pulse is the open step.
 
 ## Attempts
 
 1. Delay d of two small inverters on upq_b, up = NOR(upq_b, upq_bd), upb = AND(upq_b, upq_bd), all from the old slow upq. up never rose: the window for it is the pulse less d and less the chain's own delay, and with upq rising over 150 ps nothing was left (development deck, tt and ss).
 2. A cross-coupled pair (upb = NOR(upq, up), up = NOR(upq_b, upb)) through two inverters each. The chain was too slow for a 130 ps pulse at ss_hot: upb reached only 1.10 V and up did not rise.
 3. The same after the flip-flop outputs were sharpened (doc/notes/pfd_overlap.md), with delay taps of one stage: upb and dn swung fully, but up reached 0.30 V and dnb stayed near 1.6 V at ss_hot, because their windows were the pulse less two stages.
-4. The committed form above: the switch to vctrl is driven by a gate that closes the interlock, the dump switch by a plain chain, so only the dump switch's window shrinks, by one stage at each end. It swings fully for aligned edges but not on the lagging side (above).
+4. The form described above: the switch to vctrl driven by a gate that closes the interlock, the dump switch by a plain chain. It swings fully for aligned edges but not on the lagging side, and it made the loop wander; the old drivers were restored.
 
 ## Results
 
-pfd_release, schematic.
+pfd_release, schematic, with the timed drivers (the figures below were not run again with the old drivers, which load upq and dnq a little less; the pairing is decided before the drivers).
 
 | Corner | Shortest line | Releases | Pairs | Wrong | Overlap max | Overlap min | Swing | CPU |
 |---|---|---|---|---|---|---|---|---|
