@@ -28,7 +28,7 @@ Development deck, schematic, vctrl 0.874 V (tt), 0.915 V (ss), 0.878 V (ff_cold)
 
 Overlap in ps. In step 4 a first try changed only one of the two slave pull-ups, which made the loop asymmetric; the table gives the symmetric result.
 
-The switch drivers of step 7 were later taken out again (doc/notes/pfd_release_corners.md). With the reset loop of step 7 and the old drivers, the lock bench gives 79.4 to 126.1 ps over the corners that were run (run a6 in doc/notes/pump_margin.md, schematic).
+The switch drivers of step 7 were later taken out again (doc/notes/pfd_release_corners.md). With the reset loop of step 7 and the old drivers, the lock bench gives 79.4 to 129.6 ps over the five corners (run a6 in doc/notes/pump_margin.md, schematic).
 
 ## What it costs
 

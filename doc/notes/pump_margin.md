@@ -1,6 +1,6 @@
 # Pump current, loop capacitor and the static phase error
 
-The plan was to double the pump current and the loop capacitance together, so that a fixed switch charge moves the static phase error half as far, and to find the wander seen at ff_cold. The pump now has twice the current (65 uA of dn at vctrl = 0.9 V and tt, was 32.6 uA) and the loop capacitor is five 22 x 22 um MIM units (about 4.8 pF, was one 31 x 31 um unit of about 1.9 pF). The reference is four times larger than before, so the pump's bias nodes follow vctrl about four times faster. With the old switch drivers (run a6) the static phase error settles within +-15 ps at the corners that were run; see the table at the end.
+The plan was to double the pump current and the loop capacitance together, so that a fixed switch charge moves the static phase error half as far, and to find the wander seen at ff_cold. The pump now has twice the current (65 uA of dn at vctrl = 0.9 V and tt, was 32.6 uA) and the loop capacitor is five 22 x 22 um MIM units (about 4.8 pF, was one 31 x 31 um unit of about 1.9 pF). The reference is four times larger than before, so the pump's bias nodes follow vctrl about four times faster. With the old switch drivers (run a6) the static phase error is within +-15 ps at all five corners; see the table at the end.
 
 ## Pump
 
@@ -40,6 +40,7 @@ Every run is the lock bench (`signoff sim ... lock`, schematic). The phase error
 | a6 | same | ff_hot | +9.0 ps | 79.5 ps | 136.5 ns | 435 s |
 | a6 | same | tt | -1.6 ps | 101.8 ps | 148.6 ns | 433 s |
 | a6 | same | ff_cold | -2.0 ps | 79.4 ps | 276.5 ns | 551 s |
+| a6 | same | ss_hot | -0.5 ps | 129.6 ps | 248.6 ns | 364 s |
 
 a1 made ss_cold worse, not better. With the old drivers the up pair's dump switch never fully turns off at ss (its gate reached 0.7 to 0.85 V, doc/notes/pfd_release_corners.md), and at 4 um it takes a larger share of the up current while it is half on. The error then is not a fixed switch charge that more current would dilute, but a share of the up current, which grows with it.
 
@@ -61,8 +62,8 @@ Lock bench, schematic, the committed configuration (a6: pump at twice the curren
 |---|---|---|---|---|---|---|---|
 | tt | -1.6 ps | 101.8 ps | 148.6 ns | 3.4 ps | 4.9 ps | 16.1 periods | 433 s |
 | ss_cold | +3.7 ps | 126.1 ps | 212.6 ns | 4.2 ps | 3.5 ps | 13.2 periods | 399 s |
-| ss_hot | SSHOT |
+| ss_hot | -0.5 ps | 129.6 ps | 248.6 ns | 3.0 ps | 2.9 ps | 4.2 periods | 364 s |
 | ff_cold | -2.0 ps | 79.4 ps | 276.5 ns | 5.9 ps | 11.7 ps | -24.9 periods (unmet) | 551 s |
 | ff_hot | +9.0 ps | 79.5 ps | 136.5 ns | 8.7 ps | 8.7 ps | 15.1 periods | 435 s |
 
-The phase error is within +-15 ps and the overlap within 150 ps at every corner that was run. ff_cold still wanders, by -15 to +14 ps from one period to the next until the end of the run, much as before this work, so its error only falls inside the post script's 10 ps settling band at 276.5 ns, after locked has risen, and the row locked_after_lock fails there (-24.9 periods against at least 0). Its cause was not found: the timed drivers are not in this configuration, and four times faster pump bias did not remove it. The lock time at ff_cold (276.5 ns) is also close to the 280 ns at which the convert bench sends its first pair.
+The phase error is within +-15 ps and the overlap within 150 ps at all five corners. ff_cold still wanders, by -15 to +14 ps from one period to the next until the end of the run, much as before this work, so its error only falls inside the post script's 10 ps settling band at 276.5 ns, after locked has risen, and the row locked_after_lock fails there (-24.9 periods against at least 0). Its cause was not found: the timed drivers are not in this configuration, and four times faster pump bias did not remove it. The lock time at ff_cold (276.5 ns) is also close to the 280 ns at which the convert bench sends its first pair.
