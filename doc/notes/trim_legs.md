@@ -6,4 +6,4 @@ The DC deck benches/cp_ratio.sp (schematic, tt) gives up/dn of 0.80 at code 0, 0
 
 The deck now also steps the code from 0 to 15 at vctrl = 0.875 V, the lock at tt, and prints the smallest rise of up/dn from one code to the next as ratio_step_min_pct. The row trim_monotonic holds it at no less than 1% at tt. A leg that did not switch, or legs in the wrong order, would give a step near zero or negative.
 
-The static phase error is not yet centred at the mid code. At tt the lock bench gives -10.8 ps at code 8 (run a3 of doc/notes/pump_margin.md), and the earlier pump moved the error by only 2.8 ps for a 5% change of the ratio, so the ratio is a weak lever on it. `make trim`, which would print the phase error at every code, is not built.
+At the mid code the lock bench gives -1.6 ps at tt and -2.0 to +9.0 ps at the other corners (run a6 of doc/notes/pump_margin.md, schematic), so the static phase error sits near the centre of the trim range. How far one code moves it was not run; the earlier pump moved the error by only 2.8 ps for a 5% change of the ratio. `make trim`, which would print the phase error at every code, is not built.
