@@ -128,6 +128,46 @@ def settled_phase_error(t, ph0, ph16, end, periods=AVERAGED_PERIODS):
     return float(np.mean(errors[-periods:]))
 
 
+def stagger_steps(t, edges, taps, level, window=3e-9):
+    """Steps (s) from each tap to the next of a stagger chain, one row for each edge.
+
+    taps are the chain's four outputs in order, and each edge's row holds the first
+    rise of each tap within window after the edge.
+    """
+    rows = []
+    for edge in edges:
+        rises = []
+        for index, tap in enumerate(taps):
+            times = wave.crossings(t, tap, level, "rise")
+            times = times[(times > edge) & (times < edge + window)]
+            if len(times) == 0:
+                raise BenchError(f"tap {index} did not rise within {window * 1e9:.1f} ns of the edge at {edge * 1e9:.2f} ns")
+            rises.append(times[0])
+        rows.append(np.diff(rises))
+    return np.array(rows)
+
+
+def phase_delays(t, ref, phase, window, level, period=PERIOD_NS * 1e-9):
+    """Delay (s) of each rising phase edge in window after the last rising reference edge before it."""
+    references = wave.crossings(t, ref, level, "rise")
+    edges = wave.crossings(t, phase, 0.0, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    index = np.searchsorted(references, edges) - 1
+    if len(edges) == 0 or np.any(index < 0):
+        raise BenchError(f"no phase edge after a reference edge between {window[0] * 1e9:.2f} and {window[1] * 1e9:.2f} ns")
+    delays = edges - references[index]
+    # a phase near a period from the reference falls either side of an edge
+    return np.mod(delays - delays[0] + period / 2, period) - period / 2 + delays[0]
+
+
+def load_shift(t, ref, phase, idle, fired, level, period=PERIOD_NS * 1e-9):
+    """Mean delay of a phase after the reference while the other edge's banks have fired, less while idle (s)."""
+    before = phase_delays(t, ref, phase, idle, level, period)
+    after = phase_delays(t, ref, phase, fired, level, period)
+    shift = np.mean(after) - np.mean(before)
+    return float(np.mod(shift + period / 2, period) - period / 2)
+
+
 def largest(values):
     """The value of largest magnitude, sign kept."""
     values = np.asarray(values, dtype=float)
@@ -241,11 +281,13 @@ def lock_deck(deck_text, header, netlist, root, state_file):
 EDGE_NS = 0.05
 CODE_BITS = 14
 SIGNALS = {
-    "start": "v(start)", "stop": "v(stop)", "done": "v(done)", "ready": "v(ready)",
+    "start": "v(start)", "stop": "v(stop)", "ref": "v(ref_clk)", "done": "v(done)", "ready": "v(ready)",
     "vctrl": "v(xtop.vctrl)", "idda": "i(vdda)", "hold": "v(xtop.xdll.hold)",
     "ph0p": "v(xtop.bph0p)", "ph0n": "v(xtop.bph0n)",
     "ph16p": "v(xtop.bph16p)", "ph16n": "v(xtop.bph16n)",
     **{f"code{k}": f"v(code{k})" for k in range(CODE_BITS)},
+    **{f"{edge}_tap{k}": f"v(xtop.{edge}_tap{k})" for edge in ("start", "stop") for k in range(4)},
+    **{f"ph{k}{side}": f"v(xtop.bph{k}{side})" for k in range(1, 16) for side in "pn"},
 }
 
 
@@ -341,6 +383,38 @@ def report(t, run, times, vdd):
         print(f"Pair {index}: {length * 1e9:.4f} ns reads code {code} ({code * STEP_PS / 1000:.4f} ns), "
               f"error {error:.1f} ps, phase error up to {largest(during) * 1e12:.1f} ps")
         print(f"pair{index}_code = {code}")
+    quarter = STEP_PS * 1e-12
+    step_errors = []
+    for edge, edges in (("start", start_edges), ("stop", stop_edges)):
+        steps = stagger_steps(t, edges, [run[f"{edge}_tap{k}"] for k in range(4)], level)
+        for index, row in enumerate(steps, start=1):
+            print(f"Stagger steps of the {edge} of pair {index}: "
+                  + ", ".join(f"{step * 1e12:.1f}" for step in row) + " ps")
+        step_errors.extend((steps - quarter).ravel())
+    print(f"stagger_step_error_ps = {abs(largest(step_errors)) * 1e12:.2f}")
+
+    # Phase edges after the reference while the start's banks hold their decision,
+    # against the four periods before the start
+    shifts = []
+    for index, (start, stop) in enumerate(zip(start_edges, stop_edges), start=1):
+        idle = (start - 4 * PERIOD_NS * 1e-9, start - 0.2e-9)
+        fired = (start + 0.5e-9, stop - 0.1e-9)
+        pair = {}
+        for k in range(1, 16):
+            phase = run[f"ph{k}p"] - run[f"ph{k}n"]
+            # a pair shorter than a period holds an edge of only some phases
+            if fired[1] - fired[0] < PERIOD_NS * 1e-9:
+                edges = wave.crossings(t, phase, 0.0, "rise")
+                if not np.any((edges >= fired[0]) & (edges <= fired[1])):
+                    continue
+            pair[k] = load_shift(t, run["ref"], phase, idle, fired, level)
+        if not pair:
+            raise BenchError(f"no phase edge between the start and the stop of pair {index}")
+        worst = max(pair, key=lambda k: abs(pair[k]))
+        print(f"Pair {index}: phases move by up to {pair[worst] * 1e12:.1f} ps (ph{worst}) "
+              f"while the start's banks have fired")
+        shifts.extend(pair.values())
+    print(f"latch_load_shift_ps = {abs(largest(shifts)) * 1e12:.2f}")
     print(f"raw_error_ps = {raw:.2f}")
     print(f"interval_error_ps = {spread:.2f}")
     print(f"mean_error_ps = {np.mean(errors):.2f}")

@@ -148,6 +148,13 @@ def synthetic_run(codes, ready_high=True, phase_ps=5.0):
     run["ph16n"] = high - run["ph16p"]
     for k in range(convert.CODE_BITS):
         run[f"code{k}"] = bits[k]
+    run["ref"] = pulses([edge - 0.2 for edge in reference], 2.0)
+    for k in range(1, 16):
+        run[f"ph{k}p"] = pulses([edge + 0.25 * k for edge in reference], 2.0)
+        run[f"ph{k}n"] = high - run[f"ph{k}p"]
+    for edge, index in (("start", 0), ("stop", 1)):
+        for k in range(4):
+            run[f"{edge}_tap{k}"] = pulses([pair[index] + 0.3 + 0.0625 * k for pair in times], 1.0)
     return t, run, times
 
 
@@ -318,3 +325,70 @@ def test_state_supply_reads_vdda_and_fails_without_it():
     assert convert.state_supply(".ic v(vctrl) = 0.87\n.ic v(vdda) = 1.7893\n") == pytest.approx(1.7893)
     with pytest.raises(convert.BenchError):
         convert.state_supply(".ic v(vctrl) = 0.87\n")
+
+
+def test_stagger_steps_in_order_and_sign():
+    t = np.arange(0, 20e-9, 1e-12)
+    taps = [square(t, [5.3 + step, 15.3 + step]) for step in (0.0, 0.060, 0.125, 0.195)]
+    steps = convert.stagger_steps(t, [5e-9, 15e-9], taps, 0.0)
+    assert (steps * 1e12).ravel() == pytest.approx([60, 65, 70, 60, 65, 70], abs=2)
+    swapped = convert.stagger_steps(t, [5e-9], [taps[1], taps[0], taps[2], taps[3]], 0.0)
+    assert swapped[0] * 1e12 == pytest.approx([-60, 125, 70], abs=2)
+
+
+def test_stagger_steps_need_every_tap():
+    t = np.arange(0, 20e-9, 1e-12)
+    taps = [square(t, [5.3 + 0.0625 * k]) for k in range(3)] + [np.full_like(t, -1.0)]
+    with pytest.raises(convert.BenchError):
+        convert.stagger_steps(t, [5e-9], taps, 0.0)
+
+
+@pytest.mark.parametrize("late, worst", [(0.080, 17.5), (0.045, 17.5)])
+def test_stagger_error_is_the_largest_either_way(capsys, late, worst):
+    ideal = [round(length / 0.0625) for length, _ in convert.PAIRS_NS]
+    t, run, times = synthetic_run(ideal)
+    # one stop chain's last tap late or early by 17.5 ps
+    stop = times[2][1]
+    tap = np.zeros_like(t)
+    for pair in times:
+        shift = late if pair[1] == stop else 0.0625
+        edge = pair[1] + 0.3 + 2 * 0.0625 + shift
+        tap[(t >= edge * 1e-9) & (t < (edge + 1.0) * 1e-9)] = 1.8
+    run["stop_tap3"] = tap
+    convert.report(t, run, times, 1.8)
+    figures = wave.parse_figures(capsys.readouterr().out)
+    assert figures["stagger_step_error_ps"] == pytest.approx(worst, abs=6)
+
+
+def test_phase_delays_after_the_reference():
+    t = np.arange(0, 40e-9, 1e-12)
+    ref = square(t, [1.0 + 4 * k for k in range(10)])
+    phase = square(t, [1.3 + 4 * k for k in range(10)])
+    assert convert.phase_delays(t, ref, phase, (2e-9, 30e-9), 0.0) == pytest.approx([0.3e-9] * 7, abs=2e-12)
+    with pytest.raises(convert.BenchError):
+        convert.phase_delays(t, ref, phase, (33.5e-9, 34.5e-9), 0.0)
+
+
+def test_phase_delays_near_a_period_do_not_wrap():
+    t = np.arange(0, 40e-9, 1e-12)
+    ref = square(t, [1.0 + 4 * k for k in range(10)])
+    # edges alternate 10 ps either side of the next reference edge
+    phase = square(t, [4.99 + 4 * k + (0.02 if k % 2 else 0.0) for k in range(8)], width_ns=1.0)
+    delays = convert.phase_delays(t, ref, phase, (2e-9, 34e-9), 0.0)
+    assert np.ptp(delays) == pytest.approx(20e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("moves, worst", [((0.020, -0.012), 20.0), ((-0.012, 0.020), 20.0), ((0.0, -0.031), 31.0)])
+def test_load_shift_is_the_largest_either_way(capsys, moves, worst):
+    ideal = [round(length / 0.0625) for length, _ in convert.PAIRS_NS]
+    t, run, times = synthetic_run(ideal)
+    high = 1.8
+    # ph5 moves by the first amount while pair 3 converts and ph11 by the second during pair 4
+    for (start, stop), k, move in ((times[2], 5, moves[0]), (times[3], 11, moves[1])):
+        fired = (t > (start + 0.4) * 1e-9) & (t < stop * 1e-9)
+        shifted = np.interp(t - move * 1e-9, t, run[f"ph{k}p"])
+        run[f"ph{k}p"] = np.where(fired, shifted, run[f"ph{k}p"])
+        run[f"ph{k}n"] = high - run[f"ph{k}p"]
+    convert.report(t, run, times, 1.8)
+    figures = wave.parse_figures(capsys.readouterr().out)
+    assert figures["latch_load_shift_ps"] == pytest.approx(worst, abs=6)

@@ -22,12 +22,16 @@ The logic in Icarus starts with every flip-flop unknown, so the second run pulse
 | conversion_phase_error_ps | largest phase error from each start to its done |
 | fired_phase_error_ps | largest phase error from each stop, when all eight banks have fired, to its done |
 | power_vdda_mw, power_logic_mw, power_mw | power locked and converting one million intervals a second |
+| stagger_step_error_ps | largest step from one stagger tap to the next less 62.5 ps, over the eight edges |
+| latch_load_shift_ps | largest move of a buffered phase's rising edge against the reference while the start's banks hold their decision |
 
-The phase error is the buffered ph16 rising edge less the nearest buffered ph0 rising edge. Power is the vdda supply's idle current over the eight periods before the first start plus the charge of the four conversions at 1 MHz, and the logic's from its synthesised netlist on the kit's cell netlists (doc/notes/logic_power.md).
+The phase error is the buffered ph16 rising edge less the nearest buffered ph0 rising edge. The stagger steps are taken at the taps' half-supply crossings after each start and stop, so they are the chains' own steps with their banks firing on live phases, not the banks' sampling instants. For the load shift, each buffered phase ph1 to ph15 is timed after the last rising edge of ref_clk, as a mean over the four periods before each start and over the time from 0.5 ns after the start to the stop, while the start's 68 latches hold their decision and the stop's are idle. The difference is how far the start's banks move the instant at which the stop's banks see that phase. A pair shorter than a period holds an edge of only some phases, and only those are taken. Power is the vdda supply's idle current over the eight periods before the first start plus the charge of the four conversions at 1 MHz, and the logic's from its synthesised netlist on the kit's cell netlists (doc/notes/logic_power.md).
 
 ## CPU time
 
 The whole macro costs 7.9 CPU seconds a nanosecond at tt with trtol at 1 (schematic, 10 ns of the second run's deck from the locked state, after 38 CPU seconds of set-up). With the logic replaced by a resistor on arm, the same slice takes 7.5 s/ns at trtol 1 and 3.4 s/ns at trtol 7, so the cosimulation itself costs little and trtol most. Even so the second run is kept short: the logic reaches done 7 periods after the stop (doc/notes/logic.md), arms 4 periods after the reset with locked high, and the first pair starts after the eight periods over which the locked phase error is taken. The four pairs then end at 240.5 ns. Most of the cost is the 136 latches, 3100 of the macro's transistors, which ngspice evaluates at every time point: without the banks the same 10 ns take a third of the time.
+
+Simulator options do not give the missing factor. On the first 45 ns of the second run's deck at tt (schematic, CI state of e1b9586, four runs side by side), the deck as committed took 6087 Newton iterations on 1182 time points and 202 s of analysis, about 33 ms an iteration. `.options bypass=1` cut that to 174 s with the same iterations but moved the locked phase error from +7.8 to +3.8 ps. Gear integration took 1451 time points and 247 s and moved it to -11.2 ps. reltol at 2e-3 saved 8% of the iterations and moved it to +2.4 ps. A largest step of 100 ps (with d_cosim's delay at 250 ps) took more time points, not fewer. A shift of 4 ps in a row held to 20 ps is too much for a speed-up of 13%, so none of these is used. The cost is one model evaluation of each of the macro's transistors per iteration, and the time points are set by the phase edges, so only a shorter run or fewer transistors would bring the bench to its 15 CPU minutes.
 
 Any XSPICE instance makes ngspice cut trtol from 7 to 1 for the whole circuit. The deck sets it back (`set xtrtol=7`), which is safe because of how d_cosim runs the logic (see below). The whole bench then took 26 CPU minutes at tt (schematic, `signoff sim signoff/listra.toml convert --corner tt` with seven other runs on the machine), of which about 5 were the lock run.
 

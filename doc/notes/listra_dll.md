@@ -22,9 +22,9 @@ The dump buffer takes vbp as its bias port. The PFD and the latch are separate c
 
 ## Pump and loop gain
 
-The pump reference is a copy of the replica current (a 0.63/0.5 PMOS on vbp, about 1/13 of an element's current; it was 0.42/0.5 until the slow corners' lock time was measured, see doc/notes/lock_corners.md), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is four units of the 2/2 reference diode, and up is 18 units of a 1/1 PMOS against a diode of five units (0.9 of dn) plus trim legs switched in by trim0..trim3 that span 0.88 to 1.20 of dn. Each reference diode is cascoded like its output, so up/dn at the mid code 8 stays within 0.98 to 1.03 over vctrl 0.75 to 1 V at every corner (benches/cp_ratio.sp, schematic; doc/notes/pump_ratio.md). The legs share one cascode and one switch pair, and a static PMOS in series with each leg selects it. The up switches are 2 um PMOS and the dn switches 4 um NMOS, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below), and the PFD drives the up pair so that it makes before it breaks (doc/notes/listra_pfd.md).
+The pump reference is a copy of the replica current (four 0.63/0.5 PMOS on vbp, about a third of an element's current), so the pump current follows the line's own current and is largest at the start, where vctrl sits at vdda. dn is eight units of the 2/2 reference diode, 65 uA at vctrl = 0.9 V and tt. up is 32 units of a 1/1 PMOS plus trim legs of 1, 2, 4 and 8 units of the same device, switched in by trim0..trim3, so every code adds 1/40 of dn (2.5%) and up/dn runs from 0.80 at code 0 through 0.99 at code 8 to 1.16 at code 15 (benches/cp_ratio.sp, schematic/tt; doc/notes/trim_legs.md). Each reference diode is cascoded like its output. The loop capacitor is five 22 x 22 um MIM units, about 4.8 pF. The up and dn switches are 4 um, chosen for the charge that each pair passes in a short pulse rather than for equal strength (see below). The PFD's reset loop is built of plain gates without starving devices, and its flip-flop outputs are sharpened, which brings the overlap of up and dn within 130 ps at every corner (doc/notes/pfd_overlap.md). The switch drivers are the original ones, whose weak pull-up keeps one switch of each pair on. Timed drivers that swing rail to rail made the loop wander and were taken out again (doc/notes/pfd_release_corners.md, doc/notes/pump_margin.md).
 
-With the first pump, at tt with vctrl held at 0.95 V, the pump carried 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt), and with the line's slope near lock of about 29 ns/V (line_delay, schematic/tt) the loop gain was 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period. The 0.63 um reference scales the currents and the gain by about 1.5, to about 0.7 (not measured separately; lock times in doc/notes/lock_corners.md).
+With the first pump, at tt with vctrl held at 0.95 V, the pump carried 33.0 uA down and 33.1 uA up at the mid code 8 (operating point in the cp_buffer deck, schematic/tt), and with the line's slope near lock of about 29 ns/V (line_delay, schematic/tt) the loop gain was 33 uA x 29 ns/V / 2 pF, or about 0.48 of a period. The 0.63 um reference scales the currents and the gain by about 1.5, to about 0.7 (not measured separately; lock times in doc/notes/lock_corners.md). The present pump has twice the current on 2.5 times the capacitance, so the estimate falls to 65 uA x 29 ns/V / 4.8 pF, about 0.39 (from the dn current and the line's slope, not measured as a loop gain).
 
 ## Start-up
 
