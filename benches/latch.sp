@@ -144,69 +144,72 @@ tran 1p 61n 0 20p
 linearize v(vdda) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let half = 0.5*v(vdda)[0]
 
-* decisions at 1.9 ns and 3.9 ns
+* decisions just before the next clock, held by the output latches
+* The bank's clock pulse puts its own driver between clk and the latches, so a
+* decision at ss_cold ends up to 0.9 ns after clk. The logic reads the banks
+* two periods after the tap.
 let failures = 0
-if ((v(q0)[1900] gt half) ne 1) or ((v(q0)[3900] gt half) ne 0)
+if ((v(q0)[2900] gt half) ne 1) or ((v(q0)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 0 at 2 mV decided wrong
 end
-if ((v(q1)[1900] gt half) ne 0) or ((v(q1)[3900] gt half) ne 1)
+if ((v(q1)[2900] gt half) ne 0) or ((v(q1)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 1 at -2 mV decided wrong
 end
-if ((v(q2)[1900] gt half) ne 1) or ((v(q2)[3900] gt half) ne 0)
+if ((v(q2)[2900] gt half) ne 1) or ((v(q2)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 2 at 5 mV decided wrong
 end
-if ((v(q3)[1900] gt half) ne 0) or ((v(q3)[3900] gt half) ne 1)
+if ((v(q3)[2900] gt half) ne 0) or ((v(q3)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 3 at -5 mV decided wrong
 end
-if ((v(q4)[1900] gt half) ne 1) or ((v(q4)[3900] gt half) ne 0)
+if ((v(q4)[2900] gt half) ne 1) or ((v(q4)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 4 at 10 mV decided wrong
 end
-if ((v(q5)[1900] gt half) ne 0) or ((v(q5)[3900] gt half) ne 1)
+if ((v(q5)[2900] gt half) ne 0) or ((v(q5)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 5 at -10 mV decided wrong
 end
-if ((v(q6)[1900] gt half) ne 1) or ((v(q6)[3900] gt half) ne 0)
+if ((v(q6)[2900] gt half) ne 1) or ((v(q6)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 6 at 20 mV decided wrong
 end
-if ((v(q7)[1900] gt half) ne 0) or ((v(q7)[3900] gt half) ne 1)
+if ((v(q7)[2900] gt half) ne 0) or ((v(q7)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 7 at -20 mV decided wrong
 end
-if ((v(q8)[1900] gt half) ne 1) or ((v(q8)[3900] gt half) ne 0)
+if ((v(q8)[2900] gt half) ne 1) or ((v(q8)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 8 at 50 mV decided wrong
 end
-if ((v(q9)[1900] gt half) ne 0) or ((v(q9)[3900] gt half) ne 1)
+if ((v(q9)[2900] gt half) ne 0) or ((v(q9)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 9 at -50 mV decided wrong
 end
-if ((v(q10)[1900] gt half) ne 1) or ((v(q10)[3900] gt half) ne 0)
+if ((v(q10)[2900] gt half) ne 1) or ((v(q10)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 10 at 100 mV decided wrong
 end
-if ((v(q11)[1900] gt half) ne 0) or ((v(q11)[3900] gt half) ne 1)
+if ((v(q11)[2900] gt half) ne 0) or ((v(q11)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 11 at -100 mV decided wrong
 end
-if ((v(q12)[1900] gt half) ne 1) or ((v(q12)[3900] gt half) ne 0)
+if ((v(q12)[2900] gt half) ne 1) or ((v(q12)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 12 at 300 mV decided wrong
 end
-if ((v(q13)[1900] gt half) ne 0) or ((v(q13)[3900] gt half) ne 1)
+if ((v(q13)[2900] gt half) ne 0) or ((v(q13)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 13 at -300 mV decided wrong
 end
-if ((v(q14)[1900] gt half) ne 1) or ((v(q14)[3900] gt half) ne 0)
+if ((v(q14)[2900] gt half) ne 1) or ((v(q14)[4900] gt half) ne 0)
   let failures = failures + 1
   echo latch 14 at 900 mV decided wrong
 end
-if ((v(q15)[1900] gt half) ne 0) or ((v(q15)[3900] gt half) ne 1)
+if ((v(q15)[2900] gt half) ne 0) or ((v(q15)[4900] gt half) ne 1)
   let failures = failures + 1
   echo latch 15 at -900 mV decided wrong
 end

@@ -260,16 +260,27 @@ part is not built yet, ``signoff/pending`` lists it.
      - medium
      - pfd_release counted wrong pairings at ss because it judged up at the
        switch driver, whose weak pull-up did not complete its swing.
-     - (not done yet)
-     - pending
+     - The release bench judges the pairing at the flip-flop outputs, starts
+       each corner's sweep from that corner's shortest line and runs at every
+       corner. Drivers that swing rail to rail were built and made the loop
+       wander, so the original drivers stay and their swing is not met
+       (``doc/notes/pfd_release_corners.md``, four attempts).
+     - ``pfd_wrong_pairings`` at every corner: 0. The driver swing is
+       pending (``pfd_release_corners``).
    * - F8
      - medium
      - The static phase error had 1 ps of margin at tt, and wandered by about
        10 ps at ff_cold.
-     - (not done yet)
-     - ``phase_error`` at every corner: with the macro's loads and the lock
-       detector it is +8.2 ps at tt and +18.8 ps at ss_cold (CI of e1b9586),
-       with 1.2 ps of margin; the 5 ps margin is pending.
+     - The pump runs at twice the current on a 4.8 pF loop capacitor with a
+       four-times reference, and the PFD's reset loop lost its starving
+       devices. The wander at ff_cold comes from the bench: with ngspice's
+       step capped at 50 ps the PFD's 75 ps pulses fall on two or three time
+       points, and the charge per pulse jumps with where they fall. A 10 ps
+       cap settles it, at 2.3 times the CPU time
+       (``doc/notes/ff_cold_wander.md``).
+     - ``phase_error`` at every corner: -2.0 to +8.8 ps, so at least 11 ps
+       of margin. ``locked_after_lock`` at ff_cold still fails with the
+       50 ps cap that CI runs (pending).
    * - F9
      - medium
      - The stagger chain had no row.
@@ -279,8 +290,10 @@ part is not built yet, ``signoff/pending`` lists it.
      - medium
      - The trim legs were single devices in different model bins, and
        monotonicity was checked nowhere.
-     - (not done yet)
-     - pending
+     - The legs are 1, 2, 4 and 8 units of the up source's own 1/1 device,
+       each with as many switch units, so every code adds 2.5% of dn.
+     - ``trim_monotonic`` at tt from ``cp_ratio``: the smallest rise of up/dn
+       from one code to the next is 2.45% (at least 1%).
    * - F11
      - medium
      - Odd input sequences were run by no bench.

@@ -235,12 +235,18 @@ def macro_state(text, ports, instance="xtop", skip=("rst_n",), merged=None):
 # series nodes at vdda. q and qb start from the latch's own .ic.
 IDLE_LATCH = {"outm": "vdda", "outp": "vdda", "setn": "0", "rstn": "0", "q1": "vdda", "b1": "vdda"}
 LATCHES_PER_BANK = 17
+# The bank's clock pulse with its tap low: the delay chain's inverters alternate,
+# the NAND is high and the latches' clock low
+IDLE_BANK = {"d1": "vdda", "d2": "0", "d3": "vdda", "pclkb": "vdda", "gx": "0", "pclk": "0"}
 
 
 def idle_latch_state(vdda, instance="xtop", banks=BANKS, latches=LATCHES_PER_BANK):
-    """.ic lines that start every latch's decision and output stage idle, at supply vdda (V)."""
+    """.ic lines that start every bank's clock pulse and every latch's decision and output stage idle, at supply vdda (V)."""
     lines = []
     for bank in banks:
+        for node, level in IDLE_BANK.items():
+            value = vdda if level == "vdda" else 0.0
+            lines.append(f".ic v({instance}.{bank}.{node})={value:.6g}")
         for index in range(latches):
             for node, level in IDLE_LATCH.items():
                 value = vdda if level == "vdda" else 0.0

@@ -312,9 +312,11 @@ def test_log_errors_include_cosimulation_warnings():
     assert len(convert.log_errors(log)) == 5
 
 
-def test_idle_latch_state_covers_every_latch_of_every_bank():
+def test_idle_state_covers_every_bank_and_latch():
     lines = convert.idle_latch_state(1.71).splitlines()
-    assert len(lines) == 8 * 17 * 6
+    assert len(lines) == 8 * 17 * 6 + 8 * 6
+    assert ".ic v(xtop.xstop_bank1.pclk)=0" in lines
+    assert ".ic v(xtop.xstart_bank2.pclkb)=1.71" in lines
     assert ".ic v(xtop.xstart_bank0.x0.outm)=1.71" in lines
     assert ".ic v(xtop.xstop_bank3.x16.rstn)=0" in lines
     assert ".ic v(xtop.xstop_bank2.x5.b1)=1.71" in lines
