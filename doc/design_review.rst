@@ -203,8 +203,8 @@ part is not built yet, ``signoff/pending`` lists it.
        reaches done 7 periods after the stop instead of 16 to 17. The whole
        macro runs with trtol at 7 again, which is safe once d_cosim's output
        delay (100 ps) exceeds the deck's largest step (50 ps).
-     - ``doc/cpu_time.rst`` from the CI run. convert is still over its 15
-       minutes (see there).
+     - ``doc/cpu_time.rst`` from the CI run. convert, lock, a mismatch
+       sample and the sum are still over the budget (pending, cpu_budget).
    * - F2
      - high
      - The lock bench's phase error (+19.1 ps at tt) disagreed with the one
@@ -215,8 +215,8 @@ part is not built yet, ``signoff/pending`` lists it.
      - ``locked_phase_agreement``: convert's two locked phase errors, each a
        mean over eight periods, within 5 ps at every corner. With the latches'
        decision and output stages starting idle after the handover, the
-       difference is -1.1 ps at tt and +3.9 to -5.3 ps at the other corners;
-       ff_cold misses by 0.3 ps (pending, with the loop's wander there).
+       difference is +4.6 ps at tt and -2.6 to +3.5 ps at the other corners
+       with the reworked pump.
    * - F3
      - high
      - Slot INL over 16 mismatch samples reached 70.2 ps against 40 ps; the
@@ -254,8 +254,15 @@ part is not built yet, ``signoff/pending`` lists it.
      - A fired latch loads its phase with 10.3 fF against 3.84 fF idle, so the
        stop banks sample later than the start's did and the mean error moved
        by 62.5 ps across corners.
-     - (not done yet)
-     - convert prints the mean error of its pairs; the load bench is pending.
+     - Each bank clocks its latches with a pulse of about 0.9 ns from the
+       tap's rise (1.1 ns at ss_cold, 0.8 ns at ff_hot), after which the
+       latches are back in precharge and their output latches hold the
+       decision.
+     - ``latch_load_shift`` in convert: the phases move by 3.3 to 17.8 ps
+       from the second pair on, but the precharge kicks them by up to 41 ps
+       for about 1.5 ns, starting 1.8 ns after the start (pending). The mean
+       error of the four pairs is -15.6 to +15.6 ps at the five corners, where
+       it was -62.5 to -15.6 ps.
    * - F7
      - medium
      - pfd_release counted wrong pairings at ss because it judged up at the
@@ -284,8 +291,10 @@ part is not built yet, ``signoff/pending`` lists it.
    * - F9
      - medium
      - The stagger chain had no row.
-     - (not done yet)
-     - pending
+     - Its steps are taken in convert from both chains' taps at every start
+       and stop, with the banks firing on live phases.
+     - ``stagger_step``: 7.0 to 14.1 ps against 6.25 ps (pending); the chain
+       is not resized yet.
    * - F10
      - medium
      - The trim legs were single devices in different model bins, and
@@ -334,13 +343,16 @@ Review of the revision
    * - V2
      - high
      - Isolating a decided latch drops its load below the clock-low value.
-     - (not done yet)
-     - pending
+     - The latch is not isolated. It returns to precharge at the end of the
+       bank's clock pulse, so its load returns to the clock-low value.
+     - ``latch_load_shift`` (pending, see F6).
    * - V3
      - medium
      - Within one edge the latch decides after the next bank has sampled.
-     - (not done yet)
-     - pending
+     - The pulse acts only after the decision, as the finding expected, so
+       within an edge each bank samples with the earlier banks fired. The
+       stagger steps are measured with that loading present.
+     - ``stagger_step`` in convert (pending, see F9).
    * - V4
      - high
      - A loss of lock after arming did not stop an open conversion.

@@ -20,12 +20,12 @@ Schematic, benches/latch.sp: a bank with sixteen input differences from 2 mV to 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | latch_ok | 1 | 1 | 1 | 1 | 1 |
-| latch_clk_q_ps (50 mV) | 300 | 480 | 420 | 215 | 227 |
-| latch_clk_q_5mv_ps | 360 | 589 | 501 | 258 | 265 |
+| latch_clk_q_ps (50 mV) | 506 | 754 | 680 | 376 | 396 |
+| latch_clk_q_5mv_ps | 566 | 863 | 760 | 418 | 435 |
 | cin_clk_low_ff | 3.84 | 3.83 | 3.85 | 3.92 | 4.04 |
-| cin_clk_high_ff | 10.3 | 10.1 | 9.8 | 10.5 | 10.3 |
+| cin_clk_high_ff | 10.3 | 10.1 | 9.8 | 10.6 | 10.3 |
 
-The ss_cold and ss_hot columns were run before the offset bank was added to the bench, with the same latch.
+These are the runs of the pulsed bank (`signoff sim signoff/listra.toml latch`, commit 127e337). The clock-to-q delays now start at the bank's clock pin and so include the pulse generator's NAND and driver, about 200 ps at tt, and the decisions are read just before the next clock. The ramp bank's clock is 460 ps high, shorter than the pulse, so its latches get a pulse cut short by the clock, and the largest offset that it reads without mismatch rose from 0.5 to 2.5 mV at ss_hot. That is the bench's fast clock, not the latch.
 
 latch_ok requires every latch right at both clocks, 2 mV included. In a run without mismatch the sixteen offsets are equal, so latch_offset_sigma_mv only means something with samples (signoff sim ... latch --samples N), where latch_ok is expected to fail for the 2 mV and 5 mV latches. Four mismatch samples at tt (64 latches) gave a sigma of 3.8 mV to 7.2 mV within a bank and a largest offset of 15.5 mV (3 ps at the phase slope).
 
