@@ -7,13 +7,13 @@ The converter is a Nutt-method interpolator. A counter of reference periods betw
 ```
 ref_clk ─► ref buffer ─► ph0 ─► E0 ─► E1 ─► ... ─► E15 ─► ph16 ─► dummy E16
                 │          every phase, both polarities ─► its own phase buffer ─► eight banks
-                │      PFD (buffered ph0 against buffered ph16, starved reset delay)
+                │      PFD (buffered ph0 against buffered ph16, plain-gate reset loop)
                 │          │ up, dn
-                │      charge pump (replica current, trim[3:0]) ─► vctrl on a 2 pF MIM capacitor
+                │      charge pump (replica current, trim[3:0]) ─► vctrl on a 4.8 pF MIM capacitor
                 │      replica bias with its own start-up ─► vbp
                 │      harmonic-lock detector (buffered ph1..ph15 at each ph0 edge) ─► hold, locked
                 └─► clk_ref to the logic
-start ─► start catch ─► stagger chain ─► taps 0..3 ─► start banks 0..3
+start ─► start catch ─► stagger chain ─► taps 0..3 ─► start banks 0..3, each latch clocked by a 0.9 ns pulse
 stop  ─► stop catch (enabled by the start catch) ─► stagger chain ─► stop banks 0..3
 128 latch outputs, clk_ref, bank 0 taps, locked ─► logic: period timer, dual-edge capture, decode, sum ─► code, done
 ```
@@ -44,50 +44,60 @@ where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the n
 
 ## Results
 
-All figures come from the `.ci/run` of commit e1b9586 on a clean clone (`signoff run` on each configuration in signoff/), except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
+All figures come from the `.ci/run` of commit 90526e6 on a clean clone (`signoff run` on each configuration in signoff/), except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
 
 The whole macro converts the four test pairs at every corner, with every analog block as transistors and the logic in Icarus through d_cosim (convert bench, schematic). The DLL first locks from power-up with the macro's loads, and the whole macro then starts from that state (doc/notes/convert.md):
 
 | Corner | 4.1 ns | 9.7 ns | 15.3 ns | 24.9 ns | Largest error | Less the corner's mean | Phase error while converting | Power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | +16.1 ps | 3.12 mW |
-| ss_cold | 65 | 154 | 244 | 398 | 75.0 ps | 28.1 ps | +31.9 ps (unmet) | 2.70 mW |
-| ss_hot | 65 | 154 | 244 | 397 | 87.5 ps | 25.0 ps | +11.0 ps | 2.79 mW |
-| ff_cold | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | -25.4 ps (unmet) | 3.56 mW |
-| ff_hot | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | -19.3 ps | 3.84 mW |
+| tt | 66 | 155 | 245 | 398 | 25.0 ps | 25.0 ps | +19.1 ps | 3.28 mW |
+| ss_cold | 66 | 155 | 245 | 399 | 37.5 ps | 28.1 ps | +16.9 ps | 2.85 mW |
+| ss_hot | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | +9.0 ps | 2.93 mW |
+| ff_cold | 65 | 156 | 245 | 399 | 50.0 ps | 53.1 ps | -31.1 ps (unmet) | 3.75 mW |
+| ff_hot | 66 | 155 | 244 | 399 | 50.0 ps | 50.0 ps | +18.7 ps | 4.02 mW |
 
-Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.80 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row.
+Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.96 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row. At ff_cold the loop cycles, which comes from the benches' 50 ps cap on ngspice's step (doc/notes/ff_cold_wander.md).
+
+The same runs time the stagger chains and the phases while a conversion is open. Both rows are unmet:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Largest stagger step less a quarter slot, eight edges on live phases | 6.25 ps | 14.1 ps | 13.5 ps | 7.0 ps | 15.8 ps | 10.3 ps |
+| Largest move of a phase against the reference while the start's banks have fired | 3 ps | 25.8 ps | 34.1 ps | 40.8 ps | 29.4 ps | 27.4 ps |
+
+The second is set by a transient about 2 ns after each start, when the fired latches return to precharge (doc/notes/listra_latch.md). From the second pair on, the phases move by 3.3 to 17.8 ps.
 
 The locked phase error of the lock run and of the whole macro, each a mean over eight periods (convert bench, schematic), must agree within 5 ps:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| lock run | +8.2 ps | +18.8 ps | +5.1 ps | +7.3 ps | +2.6 ps |
-| whole macro | +7.1 ps | +22.8 ps | +4.7 ps | +3.4 ps | -1.2 ps |
-| difference | -1.1 ps | +4.1 ps | -0.4 ps | -3.9 ps | -3.8 ps |
+| lock run | -2.0 ps | +2.7 ps | -1.0 ps | +0.9 ps | +8.8 ps |
+| whole macro | +2.6 ps | +5.9 ps | -0.5 ps | +0.4 ps | +6.1 ps |
+| difference | +4.6 ps | +3.2 ps | +0.5 ps | -0.6 ps | -2.6 ps |
 
 The DLL from power-up, with the macro's loads: catches, stagger chains, the banks' input side and the supply through 0.5 ohm (lock bench, schematic):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Start-up | 50 ns | 4.01 ns | 9.33 ns | 5.21 ns | 2.94 ns | 5.05 ns |
-| Lock time | 400 ns | 164.6 ns | 220.6 ns | 260.6 ns | 128.5 ns | 140.5 ns |
-| Locked periods | 0.9 to 1.1 | 1.002 | 1.005 | 1.001 | 1.002 | 1.001 |
-| Static phase error | +-20 ps | +8.2 ps | +18.8 ps | +4.9 ps | +7.3 ps | +2.6 ps |
-| Slot DNL | 30 ps | 6.8 ps | 16.7 ps | 4.2 ps | 6.9 ps | 3.9 ps |
-| Slot INL | 30 ps | 6.8 ps | 16.7 ps | 4.2 ps | 6.9 ps | 4.8 ps |
-| up/dn overlap at the PFD's flip-flops | 150 ps | 135.8 ps | 188.5 ps (unmet) | 199.2 ps (unmet) | 108.7 ps | 118.3 ps |
-| locked after the lock time | 0 to 50 periods | 16.2 | 12.2 | 5.2 | 15.1 | 17.1 |
+| Start-up | 50 ns | 6.62 ns | 14.18 ns | 9.00 ns | 4.71 ns | 7.79 ns |
+| Lock time | 400 ns | 148.6 ns | 212.6 ns | 244.6 ns | 208.5 ns | 124.5 ns |
+| Locked periods | 0.9 to 1.1 | 1.000 | 1.001 | 1.000 | 0.999 | 1.002 |
+| Static phase error | +-20 ps | -2.0 ps | +2.7 ps | -1.2 ps | +0.9 ps | +8.8 ps |
+| Slot DNL | 30 ps | 3.1 ps | 4.1 ps | 2.8 ps | 5.8 ps | 8.0 ps |
+| Slot INL | 30 ps | 5.2 ps | 2.6 ps | 4.2 ps | 10.2 ps | 8.0 ps |
+| up/dn overlap at the PFD's flip-flops | 150 ps | 101.7 ps | 126.4 ps | 129.5 ps | 77.6 ps | 79.5 ps |
+| locked after the lock time | 0 to 50 periods | 16.1 | 13.2 | 5.2 | -7.9 (unmet) | 18.1 |
 | locked falling once risen | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Slot INL's stretch goal of 15 ps is missed at ss_cold.
+Slot INL's stretch goal of 15 ps is met at every corner. At ff_cold locked rises 7.9 periods before the phase error settles into the post script's 10 ps band, for the same cycle as above. The benches cap ngspice's step at 50 ps. With a 10 ps cap the lock bench meets every row at all five corners, locks at ff_cold in 104.5 ns with locked 18.1 periods later, and gives a static phase error of +4.3, +7.1, +5.4, +2.9 and +3.4 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot, at 2.3 times the CPU time (doc/notes/ff_cold_wander.md, outside CI).
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Slot INL over 16 mismatch samples | 40 ps | 14.7 to 72.4 ps, five samples above 40 ps (unmet); the line's own INL is 16.0 to 34.9 ps, and each sample's static phase error -30.7 to +68.2 ps | tt | line_mismatch |
+| Slot INL over 16 mismatch samples | 40 ps | 14.8 to 57.0 ps, two samples above 40 ps (unmet); the line's own INL is 15.9 to 35.6 ps, and each sample's static phase error -18.2 to +51.3 ps | tt | line_mismatch |
 | Harmonic-lock detector at one, two and three periods and a short line | right | right | all | lock_detect |
-| Pump buffer phase margin | 60 deg | 105.3 deg (ff_hot) to 143.7 deg (ss_cold) | all | cp_buffer |
-| PFD wrong pairings over the release sweep | 0 | 0 | tt | pfd_release |
+| Pump buffer phase margin | 60 deg | 78.8 deg (ff_hot) to 93.7 deg (ss_cold) | all | cp_buffer |
+| Smallest rise of up/dn from one trim code to the next | 1% | 2.45% | tt | cp_ratio |
+| PFD wrong pairings over the release sweep | 0 | 0 | all | pfd_release |
 | Latch decisions, 2 mV to 900 mV | all right | all right | all | latch |
 | Edge catches, and their wrong outcomes over two starts, a lone stop and a start right after ready | all right, 0 | all right, 0 | all | edge |
 | A 9.7 ns pair read by the logic inside ngspice | right | code 155 | all | cosim |
@@ -106,7 +116,7 @@ The drawn delay line (signoff/listra_delay_line.toml, extracted layout, doc/note
 | Line delay at vctrl = vdda | 3.2 ns | 2.26 ns at tt, 3.01 ns at ss_cold, 1.88 ns at ff_hot |
 | Wiring capacitance | | 515.5 fF, 7.2 fF on each of ph1p to ph16p |
 
-The DLL's rows above still run on the schematic line. On the extracted line the DLL locks at tt with a phase error of +16.4 ps, and at ss_cold it has not settled by the end of the lock run (signoff/pending, extracted_line).
+The DLL's rows above still run on the schematic line. On the extracted line, before the pump rework, the DLL locked at tt with a phase error of +16.4 ps, and at ss_cold it had not settled by the end of the lock run (signoff/pending, extracted_line).
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their best figure and reason in signoff/pending, which CI prints. Figures at the crossings of supply, temperature, process and passives outside the five corners are in doc/crossings.rst.
 

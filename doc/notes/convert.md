@@ -4,7 +4,7 @@ The convert bench (`python3 -m listra.convert`) runs two simulations at each cor
 
 ## Handing the lock run's state to the whole macro
 
-The lock deck names its nets and instances as circuits/listra.spice does (Xdll, Xstart_catch, Xstart_stagger, start_tap0 and so on), so each node of the lock run is the same node of the macro under its instance, xtop. The lock deck loads each phase with one instance of listra_latch_input with m = 8, and its nodes are given to latch i of all eight banks. The latches' regenerative and output stages, which the lock run does not have, start at their idle values with clk low: outm, outp and the NOR latch's series nodes at the lock run's vdda, setn and rstn at 0 V, and q and qb from the latch's own `.ic`. The logic's output stage on vccd starts at 0 V and settles within the first nanosecond. The reference in the second run begins its first edge at 0, where the first run ended.
+The lock deck names its nets and instances as circuits/listra.spice does (Xdll, Xstart_catch, Xstart_stagger, start_tap0 and so on), so each node of the lock run is the same node of the macro under its instance, xtop. The lock deck loads each phase with one instance of listra_latch_input with m = 8, and its nodes are given to latch i of all eight banks. The latches' regenerative and output stages, which the lock run does not have, start at their idle values with clk low: outm, outp and the NOR latch's series nodes at the lock run's vdda, setn and rstn at 0 V, and q and qb from the latch's own `.ic`. Each bank's clock-pulse generator starts as it stands with its tap low: the delay chain's nodes alternate from vdda, the NAND is high and the latches' clock is low. Left at 0 V, the driver would see a low NAND and pulse every latch at the start of the run. The logic's output stage on vccd starts at 0 V and settles within the first nanosecond. The reference in the second run begins its first edge at 0, where the first run ended.
 
 The logic in Icarus starts with every flip-flop unknown, so the second run pulses rst_n low for 0.1 ns through 1 kohm. The pulse is too short to discharge the bias's release timer, so the loop stays locked (the phase error of the two runs is compared below).
 

@@ -32,27 +32,27 @@ The release timer node is charged from a copy of the replica current against a l
 
 ## Results at tt
 
-Figures from the schematic at tt with the held trim code 8. The lock rows come from the `signoff run` of this tree on a clean clone; the element delays from the first line_delay runs, before the pump changes (the line itself has not changed since).
+Figures from the schematic at tt with the held trim code 8. The lock rows come from the `.ci/run` of commit 90526e6 (README); the element delays from the first line_delay runs, before the pump changes (the line itself has not changed since).
 
 | Figure | Value | Bench |
 |---|---|---|
 | element delay at vctrl = vdda, 1.0, 0.9, 0.85 V | 104, 145, 209, 299 ps | line_delay |
 | line delay at vctrl = vdda | 1.65 ns | line_delay |
-| start-up (supply at 90% to the first ph16 edge) | 3.13 ns | lock |
-| lock time | 136.6 ns | lock |
-| locked periods | 1.005 | lock |
-| static phase error | +19.1 ps | lock |
-| slot DNL, INL | 17.2, 17.2 ps | lock |
-| up/dn overlap at the PFD's flip-flop outputs | 137 ps | lock |
-| largest phase error after the banks fire | +18.6 ps | lock |
+| start-up (supply at 90% to the first ph16 edge) | 6.62 ns | lock |
+| lock time | 148.6 ns | lock |
+| locked periods | 1.000 | lock |
+| static phase error | -2.0 ps | lock |
+| slot DNL, INL | 3.1, 5.2 ps | lock |
+| up/dn overlap at the PFD's flip-flop outputs | 101.7 ps | lock |
+| largest phase error after the banks fire | +19.1 ps | convert |
 
-The lock rows at every corner are in the README. The lock bench fires the banks at 300 ns and runs for 337 ns (doc/notes/lock_corners.md); most of its CPU time goes into the 136 latches that load the phase buffers.
+The lock rows at every corner are in the README. The lock bench runs 321 ns from a 10 ns supply ramp, with the latches' input side as the phases' load (doc/notes/dll_benches.md).
 
 ## Open problems
 
-**Static phase error and overlap across corners.** With make-before-break up drivers (doc/notes/listra_pfd.md) and a pump of unit mirrors (doc/notes/pump_ratio.md) the static phase error lies between +2.7 ps (ff_cold) and +19.1 ps (tt), inside the 20 ps limit at every corner but with little margin at tt, and the largest error after the banks fire is +23.9 ps at ss_cold (lock, schematic). At tt the error hardly follows the trim code (+21.5 ps with up at 0.97 of dn, +18.7 ps at 1.02, development deck), so what remains is timing in the PFD and the switches rather than the pump's ratio. The overlap of up and dn at the PFD's flip-flop outputs is 137 ps at tt but 189 and 199 ps at ss_cold and ss_hot, above the project's 150 ps bound, because the starved reset loop's plain gates do not track (doc/notes/listra_pfd.md). At ff_cold the phase error wanders by about +-10 ps over tens of periods on the development deck; the cause is not found yet.
+**Static phase error and overlap across corners.** With the pump at twice the current on 4.8 pF and the PFD's reset loop of plain gates, the static phase error lies between -2.0 ps (tt) and +8.8 ps (ff_hot) and the overlap between 77.6 and 129.5 ps at the five corners (lock, schematic, README). Before that rework the error reached +18.8 ps at ss_cold and the overlap 199 ps at ss_hot (doc/notes/pump_margin.md, doc/notes/pfd_overlap.md). At ff_cold the error still cycles by a few ps from one period to the next, which comes from the bench's 50 ps step cap (doc/notes/ff_cold_wander.md).
 
-**Element mismatch.** The 16 mismatch samples of the `signoff run` of this tree give slot INL from 18.3 to 70.2 ps against 40 ps, three of them above it (48.4, 47.7 and 70.2 ps; line_mismatch, schematic/tt). Before the pump changes, two samples had given slot DNL up to 43 ps and slot INL of 74 and 32 ps. The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Larger starving devices, or a lock point at higher overdrive, are needed. For 5 ps the element current has to scatter by about 2% or less. With the starving NMOS at 2 um^2 and 0.3 V of overdrive, a Pelgrom coefficient near 5 mV um gives about 3.5 mV and 2.5% from that device alone, before the starving PMOS, the switching devices, the keepers and the phase buffers. Quartering its threshold scatter takes 16 times the area (for example 16/2 in place of 4/0.5), and on 36 elements that puts about 9 pF of gate on vctrl, more than four times the loop capacitor, so the pump current and loop capacitor would have to be reworked with it. Which device dominates has not been simulated.
+**Element mismatch.** The 16 mismatch samples of the `.ci/run` of commit 90526e6 give slot INL from 14.8 to 57.0 ps against 40 ps, two of them above it (45.6 and 57.0 ps; line_mismatch, schematic/tt). The line's own INL is 15.9 to 35.6 ps in every sample, and the two above 40 ps carry a static phase error of +42.7 and +51.3 ps, so their excess is the PFD's and pump's mismatch. With the earlier pump the worst sample was 72.4 ps and five were above 40 ps. Before the pump changes, two samples had given slot DNL up to 43 ps and slot INL of 74 and 32 ps. The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Larger starving devices, or a lock point at higher overdrive, are needed. For 5 ps the element current has to scatter by about 2% or less. With the starving NMOS at 2 um^2 and 0.3 V of overdrive, a Pelgrom coefficient near 5 mV um gives about 3.5 mV and 2.5% from that device alone, before the starving PMOS, the switching devices, the keepers and the phase buffers. Quartering its threshold scatter takes 16 times the area (for example 16/2 in place of 4/0.5), and on 36 elements that puts about 9 pF of gate on vctrl, more than four times the loop capacitor, so the pump current and loop capacitor would have to be reworked with it. Which device dominates has not been simulated.
 
 ## Problems met and fixed
 

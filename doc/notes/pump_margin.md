@@ -66,4 +66,4 @@ Lock bench, schematic, the committed configuration (a6: pump at twice the curren
 | ff_cold | -2.0 ps | 79.4 ps | 276.5 ns | 5.9 ps | 11.7 ps | -24.9 periods (unmet) | 551 s |
 | ff_hot | +9.0 ps | 79.5 ps | 136.5 ns | 8.7 ps | 8.7 ps | 15.1 periods | 435 s |
 
-The phase error is within +-15 ps and the overlap within 150 ps at all five corners. ff_cold still wanders, by -15 to +14 ps from one period to the next until the end of the run, much as before this work, so its error only falls inside the post script's 10 ps settling band at 276.5 ns, after locked has risen, and the row locked_after_lock fails there (-24.9 periods against at least 0). Its cause was not found: the timed drivers are not in this configuration, and four times faster pump bias did not remove it. The lock time at ff_cold (276.5 ns) is also close to the 280 ns at which the convert bench sends its first pair.
+The phase error is within +-15 ps and the overlap within 150 ps at all five corners. ff_cold still wanders, by -15 to +14 ps from one period to the next until the end of the run, much as before this work, so its error only falls inside the post script's 10 ps settling band at 276.5 ns, after locked has risen, and the row locked_after_lock fails there (-24.9 periods against at least 0). Its cause was not found here: the timed drivers are not in this configuration, and four times faster pump bias did not remove it. It was later traced to the lock bench's 50 ps time step, which every run in this note used (doc/notes/ff_cold_wander.md). The lock time at ff_cold (276.5 ns) is also close to the 280 ns at which the convert bench sends its first pair.
