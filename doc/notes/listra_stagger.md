@@ -35,6 +35,10 @@ At the other corners we interpolated, from the same sweep, the vctrl at which th
 
 The budget is 62.5 ps within 10%, so the slow corners sit near its edge. The fast pair is a larger share of the slow pair at ss than at ff, which suggests that the load devices and the switch devices' own capacitance do not scale alike. How well the step tracks the slot also depends on the line's element, which has the same starvers but another load, and only the lock bench at each corner will show it.
 
+## Steps on live phases
+
+The convert bench times both chains' taps at every start and stop of the whole macro, with the banks firing on live phases (stagger_step_error_ps, the row stagger_step). In the CI of 90526e6 the largest step error is 14.1 ps at tt, 13.5 ps at ss_cold, 7.0 ps at ss_hot, 15.8 ps at ff_cold and 10.3 ps at ff_hot, against 6.25 ps (schematic). Two things show in the steps that the bench prints. The first step is short at four corners (48 to 61 ps at tt, 47 to 56 ps at ff_cold; 56 to 64 ps at ss_hot) and the third long at tt and ss (62 to 76 ps), so the chain's own sizing is off by 5 to 10 ps once its banks and their clock-pulse generators are its load. On top of that each step moves by up to 17 ps from one edge to the next (ff_hot's third step, 52.6 to 70.0 ps), with the same chain and the same bias, which points at the firing banks' supply current and kickback while the next tap is on its way. The chain has not been resized for this, and no attempt is recorded yet.
+
 ## Design failures met
 
 With starvers of 2/0.5 and 4/0.5 and loads of 2 um and 1 um, the slow pair took 886 ps and the fast one 556 ps at tt and 0.9 V. Even unloaded, a pair took about 226 ps, so no load could give a 187.5 ps fast pair at that bias. We doubled the starvers and cut the loads to 0.81 um and 0.46 um (by 0.5 um), which gave 249 and 189 ps at 0.9 V. The line then locked at 0.874 V, where that slow pair takes about 284 ps (interpolated from the sweep), so the loads went to 1.02 um and 0.535 um by 0.3 um, which give 250 ps and 190 ps there.

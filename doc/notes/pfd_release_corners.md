@@ -49,6 +49,6 @@ pfd_release, schematic, with the timed drivers (the figures below were not run a
 | ff_cold | 1303 ps | 80 | 276 | 0 | 78.5 ps | 72.6 ps | 51.1% | 312 s |
 | ff_hot | 1391 ps | 80 | 277 | 0 | 91.9 ps | 82.7 ps | 23.5% | 342 s |
 
-With the old drivers restored, tt gives 80 releases, 278 pairs, 0 wrong, an overlap of 96.0 to 105.0 ps and a switch swing of 35.5% (269 s); the other corners were not run again with them.
+With the old drivers restored, tt gives 80 releases, 278 pairs, 0 wrong, an overlap of 96.0 to 105.0 ps and a switch swing of 35.5% (269 s); the other corners were not run again with them. The CI of 90526e6 ran the old drivers at every corner: 0 wrong pairings at all five, an overlap of 71.7 to 140.2 ps and a smallest switch swing of 23.4% (ss_cold) to 40.2% (ff_hot), 4.0 to 4.5 CPU minutes a corner (schematic).
 
 The tt figures of the table are the post script of this commit run again on the waveforms of the run, which had counted the 88 pairings of the 1645 ps line as wrong under the old rule. The run takes 4.2 to 5.7 CPU minutes a corner, against 3.7 at tt before, for its 80 releases instead of 64.
