@@ -45,7 +45,7 @@ Any XSPICE instance makes ngspice cut trtol from 7 to 1 for the whole circuit. T
 
 **First start lost after power-up.** In the first complete run (schematic/tt, 41 CPU minutes) ready was low at the first start and the first pair read no code. Both stagger chains put a 2.3 ns pulse on their bank 0 taps at 8.7 ns while their replica bias starts with the supply, although neither catch had fired. The logic had already raised ready at 13.2 ns, and the synchronised pulse reached its state machine at 17.2 ns and started a conversion that never had a start. The logic now waits after reset before it arms the catches and raises ready only after both taps have been low through the whole synchroniser (doc/notes/logic.md).
 
-**Runs killed for memory.** Each kit transistor is a subcircuit whose model is built for its own width, so ngspice holds about 0.8 MB a transistor: 3.4 GB for the whole macro. With eight such runs side by side on a 24 GB machine the kernel killed a convert run. `make signoff` now gives signoff one simulation a core and at most one for every 3.4 GB of available memory.
+**Runs killed for memory.** Each kit transistor is a subcircuit whose model is built for its own width, so ngspice holds about 0.8 MB a transistor: 3.4 GB for the whole macro. With eight such runs side by side on a 24 GB machine the kernel killed a convert run. `make signoff` now gives signoff one simulation a core, as many as the available memory holds when the five whole-macro runs (3.7 GB each in the CI of 90526e6) run together with the rest at 1.1 GB each.
 
 **Start phases.** The bench's reference crosses half supply 25 ps after each period begins, and the first schedule counted start phases from the period's start. The 4.1 ns pair then started 0.95 ns before a reference edge instead of 50 ps after it. The schedule now counts from the reference's own edges, and a test holds it there.
 
