@@ -40,12 +40,12 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # One simulation a core, as far as the available memory holds the worst mix. A
-# whole-macro run (convert, five corners) takes 3.6 GB because each kit transistor
+# whole-macro run (convert, five corners) takes 3.7 GB because each kit transistor
 # carries its own copy of the model, and every other run at most 1.1 GB.
 WHOLE_MACRO_RUNS := 5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v large=$(WHOLE_MACRO_RUNS) '/^MemAvailable/ { jobs = 1; \
 	for (j = 2; j <= cores; j++) { big = j < large ? j : large; \
-	if (big * 3600000 + (j - big) * 1100000 <= $$2) jobs = j }; print jobs }' /proc/meminfo)
+	if (big * 3700000 + (j - big) * 1100000 <= $$2) jobs = j }; print jobs }' /proc/meminfo)
 
 signoff: build gds
 	set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
