@@ -69,8 +69,15 @@ a mismatch sample, and 200 CPU minutes for the whole CI. All three benches and
 the sum are still over it (signoff/pending, cpu_budget). Against the CI of
 e1b9586 the sum is about the same (295 against 293 minutes) although the PFD's
 release sweep now runs at every corner (21 minutes against 4), and the wall
-time fell from 58 to 52 minutes, because the memory rule now lets the small
-runs share the machine with the five whole-macro runs.
+time fell from 58 to 52 minutes at seven simulations at a time.
+
+The ``.ci/run`` of commit 15f4983, the same circuits and benches with docs and
+the job rule's memory constant changed, ran eight at a time as ``make signoff``
+chose and gave the same figures. It took 56.9 minutes and 320 CPU minutes, and
+every run took about a quarter longer than at seven (convert 31.7 to 43.0
+minutes, the runs' sum 352 minutes). With every core busy and five whole-macro
+runs in memory, the runs slow each other, so seven at a time is the better
+choice on this machine; the job rule has not been changed to it yet.
 
 convert is the largest miss. What remains is set by the length of its second
 run and the cost of a time point of the whole macro. The four pairs hold 54 ns
