@@ -49,7 +49,7 @@ def gate_swing(t, signals, start, end, supply):
 def check_run(t, signals):
     """Wrong pairings, overlaps, checked pairs and switch-gate swings of one release.
 
-    A pair is right when dn leads up by the offset of fb from the ref edge it
+    A pair is right when dn comes before up by the offset of fb from the ref edge it
     belongs to, to within a quarter period: the first ref edge after fb, or one
     up to LATE before it. A line shorter than half a period therefore gives dn. A pulse without a partner, a pulse
     while hold is high, a second pair in one period and a missing period all

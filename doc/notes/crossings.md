@@ -14,7 +14,7 @@ phase_error is +20.19 ps at ss_rc_low_cold against 20 ps, within 0.02 ps of ss_c
 
 ## PFD up pulse with ss devices
 
-pfd_wrong_pairings is 175 at ss_1v89_cold and ss_1v89_hot and 150 at ss_rc_low_cold and ss_rc_low_hot, every one at the two fast line delays (3.2 ns and 3.94 ns), where fb leads and up is only the short reset pulse. In one such release the up driver's output peaks at 0.77 V on a 1.89 V supply at ss_1v89_cold and at 0.74 to 0.87 V on 1.71 V at the ss_rc_low crossings, so the post script never sees up. With tt or ff devices it reaches 1.1 V or more (1.12 V at tt_1v71, 1.3 V at ff_1v71_cold) and every pairing is right. The lock bench, which judges up at the PFD's flip-flop outputs, locks at all four ss crossings. This is the up driver that does not complete its swing, already listed as pfd_release_corners, and it depends on the devices rather than on the supply or the passives.
+pfd_wrong_pairings is 175 at ss_1v89_cold and ss_1v89_hot and 150 at ss_rc_low_cold and ss_rc_low_hot, every one at the two fast line delays (3.2 ns and 3.94 ns), where fb is ahead and up is only the short reset pulse. In one such release the up driver's output peaks at 0.77 V on a 1.89 V supply at ss_1v89_cold and at 0.74 to 0.87 V on 1.71 V at the ss_rc_low crossings, so the post script never sees up. With tt or ff devices it reaches 1.1 V or more (1.12 V at tt_1v71, 1.3 V at ff_1v71_cold) and every pairing is right. The lock bench, which judges up at the PFD's flip-flop outputs, locks at all four ss crossings. This is the up driver that does not complete its swing, already listed as pfd_release_corners, and it depends on the devices rather than on the supply or the passives.
 
 The first pass of the sweep held vctrl at the deck's 0.874 V (the lock at tt) and gave the same 175 at ss_1v89_cold. The deck's vctrl must follow the corner, so make crossings now passes `--at vctrl_bias` at the lock detector's estimate of each crossing's lock point.
 

@@ -8,8 +8,8 @@ The PFD is the usual tri-state detector: a flip-flop on ref (buffered ph0p) rais
 | fb | input | buffered ph16p |
 | hold | input | start state, active high |
 | vctrl, vbp | input | not used inside; kept so that the DLL and benches need not change |
-| up, upb | output | complementary, up asserted while ref leads |
-| dn, dnb | output | complementary, dn asserted while fb leads |
+| up, upb | output | complementary, up asserted while ref is ahead |
+| dn, dnb | output | complementary, dn asserted while fb is ahead |
 | vdda, vss | supply | timing supply and ground |
 
 ## Reset loop
@@ -34,6 +34,6 @@ The release bench, its corners and its figures are in doc/notes/pfd_release_corn
 
 The first reset loop was a plain NAND, two starved inverters and a plain NAND3 into plain NOR clears. At tt and vctrl = 0.9 V the overlap was 530 ps, since the starved inverters were slow at this bias and the heavily loaded NAND3 and NOR added about 250 ps of their own. The fix moved the starving into the three transitions of the loop itself (later removed, see Reset loop) and widened the starving devices (14 um NMOS, 28 um PMOS), which gave 127 to 130 ps with ref and fb 60 ps apart. With ref and fb aligned, as at lock, the overlap was 148 ps, so the bench gained a line delay of exactly one period and the starvers went to 24 um.
 
-At ss_cold (vctrl = 0.974 V) with ref and fb aligned, up and dn pulsed a second time about 1.1 ns after each right pair, 88 extra pairs over the 64 releases. The clear pulse ends as soon as up and dn fall, and at ss_cold that was too short for the master's NAND path to flip the master while the clock was still high, so the master kept its 1 and set the slave again once clear fell. An NMOS on clear now pulls the master node down directly. The check in listra.pfd_release counted those pairs as right at first, since each had the right lead, and it now also counts a second pair in one period as wrong.
+At ss_cold (vctrl = 0.974 V) with ref and fb aligned, up and dn pulsed a second time about 1.1 ns after each right pair, 88 extra pairs over the 64 releases. The clear pulse ends as soon as up and dn fall, and at ss_cold that was too short for the master's NAND path to flip the master while the clock was still high, so the master kept its 1 and set the slave again once clear fell. An NMOS on clear now pulls the master node down directly. The check in listra.pfd_release counted those pairs as right at first, since each had the right order, and it now also counts a second pair in one period as wrong.
 
 The extra NMOS loads clear, and the overlap at alignment grew to 138 ps at tt and 161 ps at ss_cold with 24 um starvers. We widened them to 40 um (80 um for the PMOS), which gives 127 ps at tt and 149 ps at ss_cold for aligned edges.

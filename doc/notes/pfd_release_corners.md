@@ -28,7 +28,7 @@ The up switches are PMOS with their sources near 1.05 V, so at a mid-rail crossi
 
 The timed drivers kept one switch of each pair on by timing: upb = NOR(upq_f, up) drove the PMOS switch to vctrl and up came from three inverters after upq_b; dn = NAND(dnq_b, dnb) drove the NMOS switch to vctrl and dnb came from two inverters after dnq_b. In the development deck (one aligned release at each corner's estimated locked vctrl, schematic) the gates reached 1.68 V or more at ss (up) and within 0.13 V of ground (upb), and at no instant were both up switch gates above 0.55 V or both dn switch gates below 0.55 V.
 
-The release bench showed where they fell short. When one flip-flop leads by 60 ps, the other one's output is a short pulse with slow edges, and the dump switch of its pair, whose window is that pulse less about two stages, barely moves. At tt with the line at 4.06 ns, dn's pulse at dnq was 98 ps wide at mid-rail, dn's gate was above mid-rail for only 25 ps, and dnb never fell below 0.9 V (switch_swing_pct 25%; 19.2 to 72.7% over the corners). The lagging pair's current then splits between vctrl and the dump node for the whole pulse, and how much of it reaches vctrl depends on the lead in a way that is far from linear near lock. In the lock bench this gave limit cycles and jumps of the phase error (runs a2 to a5 of doc/notes/pump_margin.md), and the old drivers with everything else unchanged settle cleanly (run a6). A driver for the dump switch that does not lose two stages of a short pulse is the open step.
+The release bench showed where they fell short. When one flip-flop is 60 ps ahead, the other one's output is a short pulse with slow edges, and the dump switch of its pair, whose window is that pulse less about two stages, barely moves. At tt with the line at 4.06 ns, dn's pulse at dnq was 98 ps wide at mid-rail, dn's gate was above mid-rail for only 25 ps, and dnb never fell below 0.9 V (switch_swing_pct 25%; 19.2 to 72.7% over the corners). The lagging pair's current then splits between vctrl and the dump node for the whole pulse, and how much of it reaches vctrl depends on the phase difference in a way that is far from linear near lock. In the lock bench this gave limit cycles and jumps of the phase error (runs a2 to a5 of doc/notes/pump_margin.md), and the old drivers with everything else unchanged settle cleanly (run a6). A driver for the dump switch that does not lose two stages of a short pulse is the open step.
 
 ## Attempts
 

@@ -52,7 +52,7 @@ a4 delayed dnb by two inverters, which lengthens the time that dn steers to vctr
 
 At tt the locked phase error of a2 and a3 is not constant but repeats every four periods (-5, -12, -20, -13 ps), with vctrl moving by 0.8 mV in step. The supply's mean over each period is the same in all four, so the supply is not the cause. Four times faster pump bias (a3) left the pattern exactly as it was, so the pump's bias nodes are not the cause either. At ss_cold the error creeps from -6 to -38 ps over 80 ns after lock while vctrl rises by 1.4 mV, and at a4's ss_cold it repeats every four periods between +7 and +19 ps. A lower loop gain (a5) lengthened the period from four to five, which points at a limit cycle rather than a loop on the edge of stability. At ff_cold and ff_hot a3 did not settle at all: at ff_hot vctrl jumped by about 0.9 mV every 16 to 20 ns with no extra PFD pulse. We first suspected the time that both switches of a pair conduct, tying vctrl to the lagging dump buffer. The release bench then showed that the timed drivers' lagging pair hardly switches (see below), and a6, the same loop with the old drivers, settles at every corner that was run.
 
-a6 settles cleanly. At ss_cold the error is +3 ps in every one of the last 17 periods, at ff_hot +8 ps, against the cycles and creeping of a2 to a5. The wander of a2 to a5 came from the timed switch drivers, whose lagging pair hardly switches for a lead of tens of ps (doc/notes/pfd_release_corners.md), which makes the charge per period far from linear in the phase near lock. The wander at ff_cold before this work, with the old drivers and pump, was not run again.
+a6 settles cleanly. At ss_cold the error is +3 ps in every one of the last 17 periods, at ff_hot +8 ps, against the cycles and creeping of a2 to a5. The wander of a2 to a5 came from the timed switch drivers, whose lagging pair hardly switches for a phase difference of tens of ps (doc/notes/pfd_release_corners.md), which makes the charge per period far from linear in the phase near lock. The wander at ff_cold before this work, with the old drivers and pump, was not run again.
 
 ## Figures
 
