@@ -215,8 +215,8 @@ part is not built yet, ``signoff/pending`` lists it.
      - ``locked_phase_agreement``: convert's two locked phase errors, each a
        mean over eight periods, within 5 ps at every corner. With the latches'
        decision and output stages starting idle after the handover, the
-       difference is +4.6 ps at tt and -2.6 to +3.5 ps at the other corners
-       with the reworked pump.
+       difference is +4.6 ps at tt and -2.6 to +3.2 ps at the other corners
+       with the reworked pump (CI of 15f4983, schematic).
    * - F3
      - high
      - Slot INL over 16 mismatch samples reached 70.2 ps against 40 ps; the
@@ -258,7 +258,8 @@ part is not built yet, ``signoff/pending`` lists it.
        tap's rise (1.1 ns at ss_cold, 0.8 ns at ff_hot), after which the
        latches are back in precharge and their output latches hold the
        decision.
-     - ``latch_load_shift`` in convert: the phases move by 3.3 to 17.8 ps
+     - ``latch_load_shift`` in convert (CI of 15f4983, schematic): the
+       phases move by 3.3 to 17.8 ps
        from the second pair on, but the precharge kicks them by up to 41 ps
        for about 1.5 ns, starting 1.8 ns after the start (pending). The mean
        error of the four pairs is -15.6 to +15.6 ps at the five corners, where
@@ -272,8 +273,8 @@ part is not built yet, ``signoff/pending`` lists it.
        corner. Drivers that swing rail to rail were built and made the loop
        wander, so the original drivers stay and their swing is not met
        (``doc/notes/pfd_release_corners.md``, four attempts).
-     - ``pfd_wrong_pairings`` at every corner: 0. The driver swing is
-       pending (``pfd_release_corners``).
+     - ``pfd_wrong_pairings`` at every corner: 0 (CI of 15f4983,
+       schematic). The driver swing is pending (``pfd_release_corners``).
    * - F8
      - medium
      - The static phase error had 1 ps of margin at tt, and wandered by about
@@ -285,16 +286,16 @@ part is not built yet, ``signoff/pending`` lists it.
        points, and the charge per pulse jumps with where they fall. A 10 ps
        cap settles it, at 2.3 times the CPU time
        (``doc/notes/ff_cold_wander.md``).
-     - ``phase_error`` at every corner: -2.0 to +8.8 ps, so at least 11 ps
-       of margin. ``locked_after_lock`` at ff_cold still fails with the
+     - ``phase_error`` at every corner: -2.0 to +8.8 ps (CI of 15f4983,
+       schematic), so at least 11 ps of margin. ``locked_after_lock`` at ff_cold still fails with the
        50 ps cap that CI runs (pending).
    * - F9
      - medium
      - The stagger chain had no row.
      - Its steps are taken in convert from both chains' taps at every start
        and stop, with the banks firing on live phases.
-     - ``stagger_step``: 7.0 to 14.1 ps against 6.25 ps (pending); the chain
-       is not resized yet.
+     - ``stagger_step``: 7.0 to 15.8 ps against 6.25 ps (CI of 15f4983,
+       schematic; pending); the chain is not resized yet.
    * - F10
      - medium
      - The trim legs were single devices in different model bins, and
@@ -302,7 +303,8 @@ part is not built yet, ``signoff/pending`` lists it.
      - The legs are 1, 2, 4 and 8 units of the up source's own 1/1 device,
        each with as many switch units, so every code adds 2.5% of dn.
      - ``trim_monotonic`` at tt from ``cp_ratio``: the smallest rise of up/dn
-       from one code to the next is 2.45% (at least 1%).
+       from one code to the next is 2.45% (at least 1%; CI of 15f4983,
+       schematic).
    * - F11
      - medium
      - Odd input sequences were run by no bench.

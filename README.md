@@ -44,7 +44,7 @@ where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the n
 
 ## Results
 
-All figures come from the `.ci/run` of commit 90526e6 on a clean clone (`signoff run` on each configuration in signoff/), except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
+All figures come from the `.ci/run` of commit 15f4983 on a clean clone, which gave the same figures as that of 90526e6 (`signoff run` on each configuration in signoff/), except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
 
 The whole macro converts the four test pairs at every corner, with every analog block as transistors and the logic in Icarus through d_cosim (convert bench, schematic). The DLL first locks from power-up with the macro's loads, and the whole macro then starts from that state (doc/notes/convert.md):
 

@@ -1,8 +1,8 @@
 # Sampling latch and bank
 
-Each latch is a StrongARM sense amplifier followed by a set-reset latch. While clk is low the four precharge devices hold both regenerative nodes (outm, outp) and both input-pair drains at vdda, and the set-reset latch keeps the last decision. On the rising edge of clk the tail turns on, the input pair steers the discharge, and the cross-coupled pair regenerates. outm falls when inp is above inn, which sets q. A bank (listra_bank) is sixteen latches on one clock, latch i on phase pair i, and a seventeenth on ph16 whose output is unused. The bank turns the tap's rise into a clock pulse of about 0.9 ns (0.8 ns at ff_hot, 1.1 ns at ss_cold) with a NAND of the tap and its delayed inverse, and drives the latches from it. Each latch decides within the pulse, its set-reset latch holds the decision, and the latch is back in precharge long before the other edge can come.
+Each latch is a StrongARM sense amplifier followed by a set-reset latch. While clk is low the four precharge devices hold both regenerative nodes (outm, outp) and both input-pair drains at vdda, and the set-reset latch keeps the last decision. On the rising edge of clk the tail turns on, the input pair steers the discharge, and the cross-coupled pair regenerates. outm falls when inp is above inn, which sets q. A bank (listra_bank) is sixteen latches on one clock, latch i on phase pair i, and a seventeenth on ph16 whose output is unused. The bank turns the tap's rise into a clock pulse of about 0.9 ns (0.8 ns at ff_hot, 1.1 ns at ss_cold; a development deck of one bank with a 5 ns tap, schematic) with a NAND of the tap and its delayed inverse, and drives the latches from it. Each latch decides within the pulse, its set-reset latch holds the decision, and the latch is back in precharge long before the other edge can come.
 
-The pulse exists because a fired StrongARM loads its phase with 10.3 fF against 3.84 fF in precharge. With the latches clocked by the tap itself, which stays high until the logic disarms the catch, the start's 68 latches held that load on every phase through the whole conversion, and the stop's banks sampled phases that were 26 to 38 ps later than the start's had been (convert, schematic, latch_load_shift_ps 25.9 to 37.6 ps over the five corners, on the tree of commit 143a291). The fired-bank phase error of the whole macro was +23.9 ps at tt for the same reason. The delay stages are slow only in the direction that the tap's rise takes through them, so the chain is ready again a few hundred ps after the tap falls. A first chain of symmetric inverters needed 1.3 ns to recover at ss_cold, and the latch bench's second clock, 1 ns after the first fell, then got a 435 ps pulse in which the 2 mV latches did not decide.
+The pulse exists because a fired StrongARM loads its phase with 10.3 fF against 3.84 fF in precharge. With the latches clocked by the tap itself, which stays high until the logic disarms the catch, the start's 68 latches held that load on every phase through the whole conversion, and the stop's banks sampled phases that were 26 to 38 ps later than the start's had been (convert, schematic, latch_load_shift_ps 25.9 to 37.6 ps over the five corners, on the tree of commit 143a291). The fired-bank phase error of the whole macro was +23.9 ps at tt for the same reason (same run); with the pulse it is +19.1 ps (CI of 15f4983, schematic). The delay stages are slow only in the direction that the tap's rise takes through them, so the chain is ready again a few hundred ps after the tap falls. A first chain of symmetric inverters needed 1.3 ns to recover at ss_cold (the same development deck with the latch bench's 2 ns clock), and the latch bench's second clock, 1 ns after the first fell, then got a 435 ps pulse in which the 2 mV latches did not decide.
 
 | Port | Direction | Description |
 |---|---|---|
