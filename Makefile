@@ -5,7 +5,7 @@ CONFIG := signoff/listra.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build gds pending typical corners sequences crossings layout trim model datasheet logic test pytest signoff
+.PHONY: build gds pending typical lock corners convergence ramp sequences crossings layout trim model datasheet logic test pytest signoff
 
 build:
 	$(PYTHON) -m listra.logic cosim
@@ -13,17 +13,30 @@ build:
 typical: build
 	signoff sim $(CONFIG) convert --corner tt
 
+# The lock run alone, as convert's first run (CORNER=tt by default)
+CORNER ?= tt
+
+lock:
+	signoff sim $(CONFIG) convert -D "macro_bench=convert lock" --corner $(CORNER) --out build/lock_$(CORNER)
+
 corners: build
-	set -e; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) lock --corner $$corner; \
-	  signoff sim $(CONFIG) convert --corner $$corner; \
-	done
+	set -e; for corner in $(CORNERS); do signoff sim $(CONFIG) convert --corner $$corner; done
 	signoff sim $(CONFIG) line_mismatch --corner tt --samples 16
 
+# convert at tt and ff_cold at the loops' fine step and at half of it, then the
+# table in doc/convergence.rst (four runs side by side, about 4 CPU hours)
+convergence: build
+	$(PYTHON) -m listra.convergence run -j 4
+	$(PYTHON) -m listra.convergence table
+
+# The lock run at tt with the supply rising over 2 us (about an hour)
+ramp:
+	signoff sim $(CONFIG) convert -D "macro_bench=convert ramp" --corner tt --out build/ramp
+
 # Whole macro at tt: starts right after ready from power-up and after rst_n, a reset
-# during a conversion, a lone stop and two starts (about 50 CPU minutes)
+# during a conversion, a lone stop and two starts
 sequences: build
-	signoff sim $(CONFIG) convert -D convert_run=sequences --corner tt --out build/sequences
+	signoff sim $(CONFIG) convert -D macro_bench=sequences --corner tt --out build/sequences
 
 # Each block's shortest bench at the crossings of supply, temperature, process and
 # passives outside the five corners, then the table in doc/crossings.rst

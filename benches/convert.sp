@@ -65,6 +65,7 @@ Ccode13 code13 0 10f
 * the DLL and front end as the lock run left them; other nodes start at 0 V
 .include "@STATE@"
 
+@WINDOW@
 .options klu
 .control
 set num_threads=1
@@ -73,7 +74,7 @@ set num_threads=1
 * largest step (tmax, 50 ps), so trtol goes back to 7.
 set xtrtol=7
 save @SAVE@
-tran 50p @STOP_NS@n 0 50p uic
+@TRAN@
 wrdata @OUTPUT@ @SAVE@
 .endc
 .end

@@ -6,8 +6,9 @@ LISTRA DLL lock from power-up, with the macro's loads
 * end of this run can start the whole macro (listra/convert.py).
 
 * supply through package resistance, ramped from zero
+.param supply_ramp = 10n
 * vdda at the corner's supply, vdd (the corner sets the parameter vdda to the same value)
-Vdda vdda_pin 0 pwl(0 0 10n {vdd})
+Vdda vdda_pin 0 pwl(0 0 {supply_ramp} {vdd})
 Rdda vdda_pin vdda 0.5
 
 * reference through 50 ohm, 50 ps edges
@@ -16,7 +17,7 @@ Rref ref_source ref_clk 50
 Cclk_ref clk_ref 0 3f
 
 * reset released with the supply, trim as held
-Vrst rst_source 0 pwl(0 0 10n {vdda})
+Vrst rst_source 0 pwl(0 0 {supply_ramp} {vdda})
 Rrst rst_source rst_n 1k
 Vtrim0 trim0_source 0 {trim0*vdda}
 Rtrim0 trim0_source trim0 1k
@@ -33,7 +34,7 @@ Xdll ref_clk rst_n trim0 trim1 trim2 trim3
 + clk_ref vctrl locked vdda 0 listra_dll
 
 * front end armed and idle
-Varm arm_source 0 pwl(0 0 10n {vdda})
+Varm arm_source 0 pwl(0 0 {supply_ramp} {vdda})
 Rarm arm_source arm 1k
 .include "$ROOT/benches/macro_loads.spice"
 
@@ -47,10 +48,11 @@ Rarm arm_source arm 1k
 .control
 set num_threads=1
 
-* The run ends as a reference edge begins (1 ns + 80 periods), where the whole macro
-* takes over in the convert bench. ngspice caps its internal step at the 50 ps print
-* step; 5 ps would cost ten times the CPU time.
-tran 50p 321n
+* The run ends as a reference edge begins (1 ns + 112 periods), where the whole
+* macro takes over in the convert bench, late enough for a 400 ns lock with its
+* settled periods after it. The convert bench adds the step window around each
+* reference edge; elsewhere the step is capped at the 50 ps print step.
+tran 50p 449n 0 50p
 wrdata lock_loop.txt v(vdda) v(vctrl) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.xpfd.upq) v(xdll.xpfd.dnq) v(xdll.hold) v(locked)
 wrdata lock_phases.txt v(bph0p) v(bph0n) v(bph1p) v(bph1n) v(bph2p) v(bph2n) v(bph3p) v(bph3n) v(bph4p) v(bph4n) v(bph5p) v(bph5n) v(bph6p) v(bph6n) v(bph7p) v(bph7n) v(bph8p) v(bph8n) v(bph9p) v(bph9n) v(bph10p) v(bph10n) v(bph11p) v(bph11n) v(bph12p) v(bph12n) v(bph13p) v(bph13n) v(bph14p) v(bph14n) v(bph15p) v(bph15n)
 echo lock waveforms written

@@ -77,14 +77,14 @@ Ccode12 code12 0 10f
 Ccode13 code13 0 10f
 
 @STATE@
-
+@WINDOW@
 .options klu
 .control
 set num_threads=1
 * trtol back to 7, as in the convert deck (doc/notes/convert.md)
 set xtrtol=7
 save @SAVE@
-tran 50p @STOP_NS@n 0 50p @UIC@
+@TRAN@
 wrdata @OUTPUT@ @SAVE@
 .endc
 .end

@@ -16,6 +16,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+from listra.macro import LOCK_FIGURES
 from listra.wave import parse_figures
 
 CONFIG = "signoff/listra.toml"
@@ -64,6 +65,7 @@ class Bench:
     deck: str | None
     domain: str
     figures: tuple
+    arguments: tuple = ()
 
 
 # Supply domains as the decks see them. Every deck takes its own supply from {vdd}
@@ -85,11 +87,11 @@ BENCHES = [
     Bench("stagger", "Stagger chain", "benches/stagger.sp", "vdda",
           ("lock_step1_ps", "lock_step2_ps", "lock_step3_ps", "lock_step_error_ps")),
     Bench("cosim", "Logic output stage", None, "vccd", ()),
-    Bench("lock", "DLL loop", None, "inputs", ()),
+    Bench("convert", "DLL loop", None, "inputs", (), ("-D", "macro_bench=convert lock")),
 ]
 
 # Sweep order, by CPU time a run at tt
-ORDER = ["cp_buffer", "cp_ratio", "edge", "cosim", "stagger", "latch", "lock_detect", "pfd_release", "lock",
+ORDER = ["cp_buffer", "cp_ratio", "edge", "cosim", "stagger", "latch", "lock_detect", "pfd_release", "convert",
          "line_delay"]
 
 # Figures without a row that have a budget in the architecture
@@ -194,6 +196,7 @@ def run_one(bench, corner, revision):
     out = os.path.join(folder, bench)
     timing = os.path.join(folder, f"{bench}.time")
     command = ["signoff", "sim", SCRATCH, bench, "--corner", corner, "--out", out]
+    command += list(next(entry.arguments for entry in BENCHES if entry.name == bench))
     if bench in VCTRL_PARAMETER:
         command += ["--at", f"{VCTRL_PARAMETER[bench]}={lock_vctrl(corner):.3f}"]
     with open(os.path.join(folder, f"{bench}.log"), "w") as log:
@@ -390,7 +393,11 @@ def number(value):
 
 
 def bench_rows(bench, limits):
-    return [name for name, spec in limits.items() if spec["figure"].split(".")[0] == bench]
+    """Rows of a bench; the convert bench runs its lock run alone here, so only that run's rows."""
+    rows = [name for name, spec in limits.items() if spec["figure"].split(".")[0] == bench]
+    if bench == "convert":
+        rows = [name for name in rows if limits[name]["figure"].split(".")[1] in LOCK_FIGURES]
+    return rows
 
 
 def collect(runs=RUNS, config=CONFIG, not_run=None):

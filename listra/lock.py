@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from listra import step
 from listra.wave import WaveError, crossings, differential_crossings, read_wrdata
 
 PHASES = 16
@@ -154,6 +155,14 @@ def measure_mismatch(t, loop, phases):
     }
 
 
+def pulses_outside_window(t, loop, delay_ps, first_edge_ns=1.0, periods=AVERAGED_PERIODS):
+    """upq and dnq edges of the last periods that the step window misses (s)."""
+    level = float(np.max(loop["vdda"])) / 2
+    settled = t[-1] - periods * step.PERIOD_NS * 1e-9
+    events = np.concatenate([crossings(t, loop[name], level, "both") for name in ("up", "dn")])
+    return step.window_misses(events[events > settled], first_edge_ns, delay_ps)
+
+
 def read_run(folder):
     t, loop = read_wrdata(os.path.join(folder, "lock_loop.txt"), LOOP_NAMES)
     t_phases, phases = read_wrdata(os.path.join(folder, "lock_phases.txt"), PHASE_NAMES)
@@ -173,7 +182,12 @@ def main(argv=None):
     try:
         t, loop, phases = read_run(args.folder)
         figures = measure_mismatch(t, loop, phases) if args.mismatch else measure_lock(t, loop, phases)
-    except WaveError as err:
+        if args.mismatch:
+            missed = pulses_outside_window(t, loop, step.corner_delay_ps())
+            if len(missed):
+                raise WaveError(f"{len(missed)} PFD edges lie outside the step window, the first at "
+                                f"{missed[0] * 1e9:.3f} ns")
+    except (WaveError, step.StepError) as err:
         print(f"lock: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -2,16 +2,17 @@
 during a conversion, a lone stop and two starts before a stop."""
 
 import os
-from pathlib import Path
+import sys
 
 import numpy as np
 
-from listra import convert, wave
-from listra.convert import BenchError
+from listra import macro, step, wave
+from listra.macro import CODE_BITS, STEP_PS, BenchError
 
 PERIOD_NS = 4.0
 LIMIT_PS = 250.0
 TRIGGER_NS = 9.7
+START_WIDTH_NS = 2.0
 
 # First run, from power-up: every ready is followed 0.5 ns later by a start and
 # 9.7 ns after that by its stop
@@ -31,7 +32,7 @@ AFTER_NS = 200.0
 SIGNALS = {
     "start": "v(start)", "stop": "v(stop)", "done": "v(done)", "ready": "v(ready)",
     "overflow": "v(overflow)", "locked": "v(locked)", "rst_n": "v(rst_n)",
-    **{f"code{k}": f"v(code{k})" for k in range(convert.CODE_BITS)},
+    **{f"code{k}": f"v(code{k})" for k in range(CODE_BITS)},
 }
 
 
@@ -69,7 +70,7 @@ def conversions(t, run, level):
     starts = wave.crossings(t, run["start"], level, "rise")
     stops = wave.crossings(t, run["stop"], level, "rise")
     releases = wave.crossings(t, run["rst_n"], level, "rise")
-    dones, codes = convert.decode_codes(t, run["done"], [run[f"code{k}"] for k in range(convert.CODE_BITS)], level)
+    dones, codes = macro.decode_codes(t, run["done"], [run[f"code{k}"] for k in range(CODE_BITS)], level)
     found = []
     previous = t[0]
     for done, code in zip(dones, codes):
@@ -89,7 +90,7 @@ def conversions(t, run, level):
 
 
 def wrong_code(start, stop, code, limit_ps=LIMIT_PS):
-    return abs(code * convert.STEP_PS - (stop - start) * 1e12) > limit_ps
+    return abs(code * STEP_PS - (stop - start) * 1e12) > limit_ps
 
 
 def high_throughout(t, signal, level, window):
@@ -176,43 +177,41 @@ def judge_resets(t, run, level):
     return wrong, lines
 
 
-def run_deck(root, workdir, name, fields):
-    logic = (root / "circuits" / "listra_logic.spice").read_text().replace("$ROOT", str(root))
-    (workdir / "listra_logic.spice").write_text(logic)
+def run_deck(root, workdir, name, fields, first_edge_ns, stop_ns, fine_ps):
     values = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": root,
-              "LOGIC": workdir / "listra_logic.spice", "SAVE": " ".join(SIGNALS.values()),
-              "OUTPUT": f"{name}.txt"}
+              "LOGIC": macro.logic_copy(root, workdir), "SAVE": " ".join(SIGNALS.values()),
+              "OUTPUT": f"{name}.txt", "TRAN": step.tran_line(f"{stop_ns:.1f}", uic=True),
+              "WINDOW": step.window_source(step.window_corners(first_edge_ns, stop_ns, step.corner_delay_ps(),
+                                                                 fine_ps))}
     values.update(fields)
     deck = workdir / f"{name}.sp"
-    deck.write_text(convert.fill_deck((root / "benches" / "sequences.sp").read_text(), values))
-    convert.run_ngspice(deck, workdir)
+    deck.write_text(macro.fill_deck((root / "benches" / "sequences.sp").read_text(), values))
+    macro.run_ngspice(deck, workdir)
     return wave.read_wrdata(workdir / f"{name}.txt", list(SIGNALS))
 
 
 def main():
-    root = Path.cwd()
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    level = float(os.environ["SIGNOFF_VDDA"]) / 2
+    root, workdir, vdd = macro.environment()
+    level = vdd / 2
+    fine_ps = step.step_settings()
 
     t, run = run_deck(root, workdir, "power_up", {
         "SUPPLY": "pwl(0 0 10n {vdd})", "REF_DELAY": "1n", "GATE_PWL": "0 1",
-        "START_PWL": "0 0", "STOP_PWL": "0 0", "RST_PWL": reset_pwl([], ramp_ns=10),
-        "STATE": "", "STOP_NS": f"{POWER_UP_NS:.1f}", "UIC": "uic"})
+        "START_PWL": "0 0", "STOP_PWL": "0 0", "RST_PWL": reset_pwl([], ramp_ns=10), "STATE": ""},
+        1.0, POWER_UP_NS, fine_ps)
     power_up_wrong, power_up_count, lines = judge_power_up(t, run, level)
     print("\n".join(lines))
 
-    convert.lock_run(root, workdir)
-    ports = convert.subckt_ports((root / "circuits" / "listra.spice").read_text(), "listra")
-    lock_state = (workdir / "lock_state.ic").read_text()
-    state = convert.macro_state(lock_state, ports) + convert.idle_latch_state(convert.state_supply(lock_state))
-    (workdir / "macro_state.ic").write_text(state)
+    macro.lock_run(root, workdir, fine_ps)
+    state = macro.handover(root, workdir)
     placed_starts = [RESET_START_NS, *TWO_STARTS_NS]
     placed_stops = [RESET_START_NS + TRIGGER_NS, LONE_STOP_NS, TWO_STARTS_STOP_NS]
     t, run = run_deck(root, workdir, "resets", {
         "SUPPLY": "{vdd}", "REF_DELAY": "0", "GATE_PWL": gate_pwl([FIRST_GATE, SECOND_GATE]),
-        "START_PWL": convert.pwl_for(placed_starts), "STOP_PWL": convert.pwl_for(placed_stops),
-        "RST_PWL": reset_pwl([RESET_PULSE, RESET_PULSE_DURING]),
-        "STATE": f'.include "{workdir / "macro_state.ic"}"', "STOP_NS": f"{AFTER_NS:.1f}", "UIC": "uic"})
+        "START_PWL": macro.pwl_for(placed_starts, START_WIDTH_NS),
+        "STOP_PWL": macro.pwl_for(placed_stops, START_WIDTH_NS),
+        "RST_PWL": reset_pwl([RESET_PULSE, RESET_PULSE_DURING]), "STATE": f'.include "{state}"'},
+        0.0, AFTER_NS, fine_ps)
     reset_wrong, lines = judge_resets(t, run, level)
     print("From the lock run's state:")
     print("\n".join(lines))
@@ -220,3 +219,11 @@ def main():
     print(f"power_up_conversions = {power_up_count}")
     print(f"power_up_wrong_outcomes = {power_up_wrong}")
     print(f"reset_wrong_outcomes = {reset_wrong}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, step.StepError, wave.WaveError, KeyError, OSError) as err:
+        print(f"sequences failed: {err}", file=sys.stderr)
+        sys.exit(1)

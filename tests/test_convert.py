@@ -15,28 +15,6 @@ def test_schedule_keeps_phases_and_order():
     assert times[1][0] - times[0][1] >= convert.GAP_NS
 
 
-def waveforms(code, done_at=10e-9, level=0.9):
-    t = np.arange(0, 20e-9, 10e-12)
-    done = np.where(t > done_at, 1.8, 0.0)
-    bits = [np.where(t > done_at - 1e-9, 1.8 * ((code >> k) & 1), 0.0) for k in range(14)]
-    return t, done, bits
-
-
-def test_decode_reads_lsb_first():
-    t, done, bits = waveforms(0b00000001000010)
-    edges, codes = convert.decode_codes(t, done, bits, 0.9)
-    assert codes == [66]
-    assert edges[0] == pytest.approx(10e-9, abs=20e-12)
-    _, reversed_codes = convert.decode_codes(t, done, bits[::-1], 0.9)
-    assert reversed_codes != [66]
-
-
-def test_decode_without_done_reads_nothing():
-    t, done, bits = waveforms(66, done_at=30e-9)
-    _, codes = convert.decode_codes(t, done, bits, 0.9)
-    assert codes == []
-
-
 def test_errors_sign_and_worst_in_both_orders():
     errors, raw, spread = convert.interval_errors([4.1e-9, 9.7e-9], [66, 155])
     assert errors == pytest.approx([25.0, -12.5])
@@ -77,36 +55,6 @@ def square(t, edges_ns, width_ns=2.0):
     for edge in edges_ns:
         v[(t >= edge * 1e-9) & (t < (edge + width_ns) * 1e-9)] = 1.0
     return v
-
-
-def test_phase_error_sign_late_and_early():
-    t = np.arange(0, 40e-9, 1e-12)
-    ph0 = square(t, [0.5 + 4 * k for k in range(10)])
-    late = square(t, [4.52 + 4 * k for k in range(8)])
-    early = square(t, [4.48 + 4 * k for k in range(8)])
-    assert convert.phase_errors(t, ph0, late, (1e-9, 30e-9)) == pytest.approx([20e-12] * 7, abs=2e-12)
-    assert convert.phase_errors(t, ph0, early, (1e-9, 30e-9)) == pytest.approx([-20e-12] * 7, abs=2e-12)
-
-
-def test_phase_error_needs_edges_in_the_window():
-    t = np.arange(0, 10e-9, 1e-12)
-    ph0 = square(t, [0.5, 4.5])
-    with pytest.raises(convert.BenchError):
-        convert.phase_errors(t, ph0, ph0, (6e-9, 8e-9))
-
-
-def test_deck_fields_must_all_be_filled():
-    assert convert.fill_deck("a @X@ b {vdda}", {"X": 1}) == "a 1 b {vdda}"
-    with pytest.raises(convert.BenchError):
-        convert.fill_deck("a @X@ @Y@", {"X": 1})
-
-
-def test_pwl_edges_rise_at_the_given_times():
-    points = convert.pwl_for([10.0], width_ns=2.0, high="1").split()
-    times = [float(value.rstrip("n")) for value in points[0::2]]
-    values = points[1::2]
-    assert times == pytest.approx([0, 9.975, 10.025, 11.975, 12.025])
-    assert values == ["0", "0", "1", "1", "0"]
 
 
 def test_schedule_follows_the_reference_edges():
@@ -202,86 +150,6 @@ def test_fired_error_keeps_the_largest_with_its_sign(capsys, first, second, wors
     assert figures["conversion_phase_error_ps"] == pytest.approx(worst, abs=6)
 
 
-def test_settled_phase_error_is_a_mean_of_the_last_edges():
-    t = np.arange(0, 60e-9, 1e-12)
-    ph0 = square(t, [0.5 + 4 * k for k in range(16)])
-    # ph16 early by 30 ps for the first edges, 10 ps late for the last ten
-    ph16 = square(t, [4.5 + 4 * k + (-0.03 if k < 4 else 0.01) for k in range(14)])
-    assert convert.settled_phase_error(t, ph0, ph16, 58e-9) == pytest.approx(10e-12, abs=1e-12)
-    with pytest.raises(convert.BenchError):
-        convert.settled_phase_error(t, ph0, ph16, 20e-9)
-
-
-PORTS = ["vdda", "vccd", "vss", "ref_clk", "rst_n", "locked"]
-
-
-def test_ports_of_the_top_level_are_read_with_continuations():
-    text = "* top\n.subckt listra vdda vccd vss\n+ done Ready\n+ locked\nX1 a b c\n.ends\n"
-    assert convert.subckt_ports(text, "listra") == ["vdda", "vccd", "vss", "done", "ready", "locked"]
-    with pytest.raises(convert.BenchError):
-        convert.subckt_ports(text, "other")
-
-
-def test_state_maps_ports_and_inner_nets():
-    text = """* Intermediate Transient Solution
-* Recorded at simulation time: 3.01e-07
-.ic v(vdda) = 1.79
-.ic v(vdda_pin) = 1.8
-.ic v(ref_source) = 0
-.ic v(rst_n) = 1.8
-.ic v(vctrl) = 0.874
-.ic v(xdll.xbias.timer) = 1.6
-.ic v(xstart_bank0.x3.xp) = 1.8
-.ic v(locked) = 1.79
-"""
-    state = convert.macro_state(text, PORTS).splitlines()
-    assert state == [".ic v(vdda)=1.79", ".ic v(xtop.vctrl)=0.874", ".ic v(xtop.xdll.xbias.timer)=1.6",
-                     ".ic v(xtop.xstart_bank0.x3.xp)=1.8", ".ic v(locked)=1.79"]
-
-
-def test_state_of_a_merged_load_goes_to_every_bank():
-    state = convert.macro_state(".ic v(vctrl) = 0.87\n.ic v(xloads5.tail) = 1.1\n.ic v(xloads6.tail) = 1.2\n", PORTS)
-    tails = [line for line in state.splitlines() if "tail" in line]
-    assert len(tails) == 16
-    assert ".ic v(xtop.xstart_bank0.x5.tail)=1.1" in tails
-    assert ".ic v(xtop.xstop_bank3.x5.tail)=1.1" in tails
-    assert ".ic v(xtop.xstop_bank3.x6.tail)=1.2" in tails
-
-
-def test_state_of_the_merged_chains_goes_to_both():
-    state = convert.macro_state(".ic v(vctrl) = 0.87\n.ic v(xstaggers.vbps) = 0.9\n.ic v(start_tap2) = 0.01\n", PORTS)
-    lines = state.splitlines()
-    assert ".ic v(xtop.xstart_stagger.vbps)=0.9" in lines
-    assert ".ic v(xtop.xstop_stagger.vbps)=0.9" in lines
-    assert ".ic v(xtop.start_tap2)=0.01" in lines
-    assert ".ic v(xtop.stop_tap2)=0.01" in lines
-
-
-def test_state_must_hold_vctrl_and_read_cleanly():
-    with pytest.raises(convert.BenchError):
-        convert.macro_state(".ic v(vdda) = 1.8\n", PORTS)
-    with pytest.raises(convert.BenchError):
-        convert.macro_state(".ic v(vctrl) = 0.87\n.ic v(xdll.hold) = abc\n", PORTS)
-    with pytest.raises(convert.BenchError):
-        convert.macro_state(".ic v(vctrl) = 0.87\nvdda 1.8\n", PORTS)
-
-
-def test_lock_end_must_meet_a_reference_edge():
-    assert convert.lock_end_ns("title\n.control\ntran 50p 301n\n.endc\n") == pytest.approx(301.0)
-    with pytest.raises(convert.BenchError):
-        convert.lock_end_ns("title\n.control\ntran 50p 300n\n.endc\n")
-    with pytest.raises(convert.BenchError):
-        convert.lock_end_ns("title\n.control\nop\n.endc\n")
-
-
-def test_lock_deck_gets_models_and_writes_its_state():
-    deck = convert.lock_deck("LISTRA lock\n.include \"$ROOT/x.spice\"\n.control\ntran 50p 301n\n.endc\n.end\n",
-                             "/h.spice", "/n.spice", "/root", "state.ic")
-    lines = deck.splitlines()
-    assert lines[:4] == ["LISTRA lock", ".include \"/h.spice\"", ".include \"/n.spice\"", ".include \"/root/x.spice\""]
-    assert lines.index("wrnodev state.ic") == lines.index(".endc") - 1
-
-
 def test_report_fails_when_ready_is_low():
     t, run, times = synthetic_run([66, 155, 245, 398], ready_high=False)
     with pytest.raises(convert.BenchError):
@@ -293,40 +161,6 @@ def test_report_fails_on_a_missing_done():
     run["done"][t > times[2][1] * 1e-9] = 0.0
     with pytest.raises(convert.BenchError):
         convert.report(t, run, times, 1.8)
-
-
-def test_log_errors_include_a_lost_initial_condition():
-    log = "Warning: redefinition of .subckt x, ignored\nWarning : IC on non-existent node - xtop.locked, ignored\n"
-    assert len(convert.log_errors(log)) == 1
-    assert convert.log_errors("Error: time reversal (1->0.9) in Icarus Shim VPI!\n")
-    assert convert.log_errors("Note: Simulation executed from .control section\n") == []
-
-
-def test_log_errors_include_cosimulation_warnings():
-    log = ("WARNING: output scheduled with impossible delay (-1e-12) at 1e-08/1.1e-08.\n"
-           "WARNING: client simulator requested output in the past: 1e-08 < 1.1e-08\n"
-           "Warning simulated event is in the past:\n"
-           "XSPICE time is behind vtime:\n"
-           "Error: Event queue overflow at 1.000000e-08.\n"
-           "Warning: redefinition of .subckt listra_delay_cell, ignored\n")
-    assert len(convert.log_errors(log)) == 5
-
-
-def test_idle_state_covers_every_bank_and_latch():
-    lines = convert.idle_latch_state(1.71).splitlines()
-    assert len(lines) == 8 * 17 * 6 + 8 * 6
-    assert ".ic v(xtop.xstop_bank1.pclk)=0" in lines
-    assert ".ic v(xtop.xstart_bank2.pclkb)=1.71" in lines
-    assert ".ic v(xtop.xstart_bank0.x0.outm)=1.71" in lines
-    assert ".ic v(xtop.xstop_bank3.x16.rstn)=0" in lines
-    assert ".ic v(xtop.xstop_bank2.x5.b1)=1.71" in lines
-    assert not any(".q)" in line or ".qb)" in line for line in lines)
-
-
-def test_state_supply_reads_vdda_and_fails_without_it():
-    assert convert.state_supply(".ic v(vctrl) = 0.87\n.ic v(vdda) = 1.7893\n") == pytest.approx(1.7893)
-    with pytest.raises(convert.BenchError):
-        convert.state_supply(".ic v(vctrl) = 0.87\n")
 
 
 def test_stagger_steps_in_order_and_sign():

@@ -200,3 +200,15 @@ def test_prints_figures(tmp_path, capsys):
     for name in ("startup_ns", "lock_ns", "locked_periods", "phase_error_ps", "slot_dnl_ps", "slot_inl_ps",
                  "overlap_ps", "locked_delay_periods", "locked_drops"):
         assert f"{name} = " in out
+
+
+def test_window_check_finds_a_late_pulse():
+    t = np.arange(0, 60e-9, 5e-12)
+    period = 4e-9
+    phase = np.mod(t - 1e-9, period)
+    up = np.where((phase > 0.75e-9) & (phase < 0.85e-9), 1.8, 0.0)
+    loop = {"vdda": np.full_like(t, 1.8), "up": up, "dn": up.copy()}
+    assert len(lock.pulses_outside_window(t, loop, 550)) == 0
+    late = np.where((np.mod(t - 1e-9, period) > 1.2e-9) & (np.mod(t - 1e-9, period) < 1.3e-9), 1.8, 0.0)
+    loop["dn"] = late
+    assert len(lock.pulses_outside_window(t, loop, 550)) > 0
