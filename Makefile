@@ -52,12 +52,15 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# One simulation a core, as far as the available memory holds the worst mix. A
-# whole-macro run (convert, five corners) takes 3.7 GB because each kit transistor
-# carries its own copy of the model, and every other run at most 1.1 GB.
+# One simulation a core but one, as far as the available memory holds the worst
+# mix. A whole-macro run (convert, five corners) takes 3.7 GB because each kit
+# transistor carries its own copy of the model, and every other run at most 1.1 GB.
+# With every core busy the runs slowed each other by about a quarter, more than
+# the eighth run brought (doc/cpu_time.rst).
 WHOLE_MACRO_RUNS := 5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v large=$(WHOLE_MACRO_RUNS) '/^MemAvailable/ { jobs = 1; \
-	for (j = 2; j <= cores; j++) { big = j < large ? j : large; \
+	top = cores > 2 ? cores - 1 : cores; \
+	for (j = 2; j <= top; j++) { big = j < large ? j : large; \
 	if (big * 3700000 + (j - big) * 1100000 <= $$2) jobs = j }; print jobs }' /proc/meminfo)
 
 signoff: build gds

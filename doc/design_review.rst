@@ -368,3 +368,151 @@ Review of the revision
      - Supply steps in CI, the full ramp as a make target, the two-period
        start with the timer charged.
      - pending
+
+Review of the corners work
+--------------------------
+
+The tree after the corners work was read again as netlists, benches and notes,
+and some benches were rerun outside CI with other stimuli (a 2 us supply ramp
+at every corner, a 5% supply step while locked, longer release sweeps, other
+intervals, another mismatch seed). Figures in the failing cases are from those
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - With ngspice's step capped at 50 ps a 75 to 100 ps PFD pulse falls on
+       two or three time points. The pump's charge a period then scatters by
+       the charge of some 30 ps of phase error, and the loop can settle
+       anywhere in a band about 35 ps wide. The lock bench's phase error moved
+       by 4 to 7 ps under a 10 ps cap.
+     - Every loop run takes a 50 ps cap with PWL corners around each
+       reference edge: every 20 ps over the reference buffer's squaring stages
+       and every 10 ps from 200 ps before to 500 ps after the buffered ph0
+       edge (doc/notes/step_control.md).
+     - ``pump_step_convergence`` at ff_cold and ff_hot (``pump_charge``);
+       ``make convergence`` and doc/convergence.rst at tt and ff_cold;
+       ``make ramp`` at tt.
+   * - C2
+     - high
+     - locked is the detector's phase pattern, which passes lines from about
+       0.84 to 1.07 periods. On a 2 us ramp it rose while the phase error
+       was hundreds of picoseconds, and stayed high through a 5% supply step.
+     - Not done yet: locked must also need the phase error within a quarter
+       slot for a count of periods.
+     - pending (``locked_quarter_slot``)
+   * - C3
+     - medium
+     - The locked port is the lock latch's own storage node, which a routed
+       load or a coupled dip can upset.
+     - Not done yet: a buffer drives the port and the logic has its own copy.
+     - pending (``locked_quarter_slot``)
+   * - C4
+     - high
+     - The trim moves the static phase error by overlap x (1/ratio - 1),
+       about +24 to -15 ps, while the mismatch run's phase errors spread from
+       -18.2 to +51.3 ps; the span is -20% to +17%, not 15% either way.
+     - Not done yet: a contribution table, resizing what dominates, and the
+       span as specified.
+     - pending (``trim_reach``, ``slot_inl_mismatch``)
+   * - C5
+     - medium
+     - Tap 0 of each stagger chain also drives the logic, and no tap net has a
+       wire estimate, so bank 0 samples late.
+     - Not done yet: equal buffers on all four taps.
+     - pending (``stagger_taps``, ``stagger_step``)
+   * - C6
+     - low
+     - The start state releases lines up to 1.143 periods, but the release
+       sweep stops at 4.06 ns and its judge counts a late fb as wrong.
+     - Not done yet: the sweep to 4.57 ns with a judge that pairs a late fb
+       with the ref edge before it.
+     - pending (``release_sweep``)
+   * - C7
+     - medium
+     - The lock deck ran twice at every corner, once in the lock bench and
+       once as convert's first run.
+     - The lock now reads the DLL's rows from convert's first run, which lasts
+       449 ns, long enough for a 400 ns lock with its settled periods. The
+       lock bench has left the configuration; ``make lock`` keeps the lock run
+       alone for design work.
+     - doc/cpu_time.rst from CI.
+   * - C8
+     - low
+     - The dummy PFD taps on ph1 to ph15 are 2.94 um PMOS, against the
+       reworked PFD's 3.36 um on ph0 and ph16.
+     - Not done yet.
+     - pending (``dummy_taps``)
+   * - C9
+     - high
+     - On the extracted line the static phase error is +16.3 ps at tt and
+       +22.5 ps at ss_cold, about 12 to 15 ps of systematic offset from the
+       layout.
+     - Not done yet: equal wire and load on ph0 and ph16 as the PFD sees
+       them, and a comparison that favours neither polarity.
+     - pending (``extracted_line``)
+   * - C10
+     - high
+     - With the extracted line the loop locks at a higher vctrl, and the
+       schematic stagger chains no longer track the slot (24.2 and 30.1 ps of
+       step error at tt and ss_cold).
+     - Not done yet: stagger pairs carrying the drawn line's load per node.
+     - pending (``stagger_taps``, ``extracted_line``)
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - high
+     - A global step cap fine enough to converge costs more than running the
+       lock deck once saves, and a 10 ps cap still scatters by about 5 ps of
+       phase on an open-loop PFD deck.
+     - A fine step only in windows around each reference edge, held by PWL
+       corners. On the pump bench the windows stay within 0.3 and 0.5 ps of
+       a 2 ps step at ff_cold and ff_hot, where a 10 ps cap missed by 1.4 ps.
+     - ``pump_step_convergence``; ``make convergence``.
+   * - D2
+     - high
+     - The trim's reach is asymmetric and smaller than planned, and the mid
+       code's own offset eats into one side.
+     - Not done yet.
+     - pending (``trim_reach``)
+   * - D3
+     - low
+     - Devices of n equal units drawn as one instance get one unit's
+       mismatch draw.
+     - Not done yet: mult = n beside m = n.
+     - pending (``trim_reach``)
+   * - D4
+     - medium
+     - A width test of each PFD pulse flags every period, since each lasts at
+       least the overlap.
+     - Not done yet: the exclusive OR of upq and dnq against a quarter-slot
+       delay.
+     - pending (``locked_quarter_slot``)
+   * - D5
+     - medium
+     - With the DLL's rows in convert, a failed whole-macro run loses the lock
+       figures too, and a fault on a DLL row would rerun convert at every
+       corner.
+     - convert prints the lock figures before the whole macro starts, so a
+       later failure keeps them in its log; the planted faults stay on short
+       benches (latch, logic, layout).
+     - The planted faults in ``signoff/listra.toml``.

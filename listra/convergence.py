@@ -72,9 +72,12 @@ def read_figures(corner, fine_ps, runs=RUNS):
         raise ConvergenceError(f"{base}: {len(logs)} command logs, expected one")
     with open(logs[0], errors="replace") as handle:
         figures = parse_figures(handle.read())
+    # signoff sim also exits non-zero for a missed row, so the bench's own failure is read from its log
+    with open(base + ".log", errors="replace") as handle:
+        failed = [line.strip() for line in handle if "the command of bench convert exited" in line]
     missing = [name for name, _, _ in FIGURES if name not in figures]
-    if record.get("returncode") != 0 or missing:
-        raise ConvergenceError(f"{base}: exit {record.get('returncode')}, figures missing: {missing}")
+    if failed or missing:
+        raise ConvergenceError(f"{base}: {failed[:1]}, figures missing: {missing}")
     return figures, record
 
 

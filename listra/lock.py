@@ -134,6 +134,34 @@ def measure_lock(t, loop, phases):
     }
 
 
+def measure_ramp(t, loop, phases):
+    """A slow supply ramp: the settled phase error and slots, and when locked rose against the supply."""
+    rises = phase_rises(t, {**phases, "bph16p": loop["bph16p"], "bph16n": loop["bph16n"]})
+    entries = periods(rises, t[-1])
+    if len(entries) < AVERAGED_PERIODS + 1:
+        raise WaveError(f"only {len(entries)} whole periods in the run")
+    errors = np.array([arrivals[-1] - next_ph0 for arrivals, next_ph0 in entries])
+    ends = np.array([next_ph0 for _, next_ph0 in entries])
+    dnl, inl = slot_errors(entries[-AVERAGED_PERIODS:])
+    level = float(np.max(loop["vdda"])) / 2
+    locked_rise = crossings(t, loop["locked"], level, "rise")
+    if len(locked_rise) == 0:
+        raise WaveError("locked never rises")
+    first = locked_rise[0]
+    after = errors[ends > first]
+    if len(after) == 0:
+        raise WaveError("no whole period after locked rose")
+    return {
+        "phase_error_ps": float(np.mean(errors[-AVERAGED_PERIODS:])) * 1e12,
+        "slot_dnl_ps": float(np.max(np.abs(dnl))) * 1e12,
+        "slot_inl_ps": float(np.max(np.abs(inl))) * 1e12,
+        "locked_rise_ns": first * 1e9,
+        "locked_rise_vdda_v": float(np.interp(first, t, loop["vdda"])),
+        "locked_error_max_ps": float(np.max(np.abs(after))) * 1e12,
+        "locked_drops": int(np.sum(crossings(t, loop["locked"], level, "fall") > first)),
+    }
+
+
 def line_inl(entries):
     """INL of the line's own sixteen slots, ph0 to ph16, against their mean, so without the phase error."""
     widths = np.mean([np.diff(arrivals) for arrivals, _ in entries], axis=0)

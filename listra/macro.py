@@ -290,7 +290,7 @@ def lock_run(root, workdir, fine_ps=None, ramp=None):
                               "lock_state.ic", window))
     run_ngspice(deck, workdir)
     t, loop, phases = lock.read_run(workdir)
-    figures = lock.measure_lock(t, loop, phases)
+    figures = lock.measure_lock(t, loop, phases) if ramp is None else lock.measure_ramp(t, loop, phases)
     error = settled_phase_error(t, phases["bph0p"] - phases["bph0n"], loop["bph16p"] - loop["bph16n"], t[-1])
 
     # the PFD's pulses of the settled periods must lie in the window
@@ -309,7 +309,7 @@ LOCK_FIGURES = ("startup_ns", "lock_ns", "locked_periods", "phase_error_ps", "sl
 
 
 def print_lock_figures(figures):
-    for name in LOCK_FIGURES:
+    for name in figures:
         print(f"{name} = {figures[name]:.4g}")
 
 

@@ -12,6 +12,9 @@ def make_run(root, corner, fine, figures, returncode=0):
     (logs / "command.log").write_text("Lock run: vctrl 0.87 V\n" + "".join(f"{k} = {v}\n" for k, v in figures.items()))
     record = {"command": "signoff sim", "returncode": returncode, "cpu_s": 600.0, "wall_s": 610.0, "commit": "abc1234"}
     (root / f"{corner}_{fine:g}.json").write_text(json.dumps(record))
+    line = ("convert tt: the command of bench convert exited with 1: convert failed\n" if returncode
+            else "row stagger_step, missed on the schematic: 14.3 ps\n")
+    (root / f"{corner}_{fine:g}.log").write_text(line)
 
 
 BASE = {name: 10.0 for name, _, _ in convergence.FIGURES}
@@ -57,9 +60,8 @@ def test_missing_or_failed_runs_fail(tmp_path):
         convergence.table(runs=str(tmp_path), output=str(tmp_path / "out.rst"))
     other = tmp_path / "failed"
     make_all(other)
-    make_run(other / "x", "tt", convergence.STEPS[0], BASE, returncode=1)
-    record = json.loads((other / "x" / f"tt_{convergence.STEPS[0]:g}.json").read_text())
-    (other / f"tt_{convergence.STEPS[0]:g}.json").write_text(json.dumps(record))
+    (other / f"tt_{convergence.STEPS[0]:g}.log").write_text(
+        "convert tt: the command of bench convert exited with 1: convert failed: ready was low\n")
     with pytest.raises(convergence.ConvergenceError):
         convergence.table(runs=str(other), output=str(tmp_path / "out.rst"))
 

@@ -212,3 +212,28 @@ def test_window_check_finds_a_late_pulse():
     late = np.where((np.mod(t - 1e-9, period) > 1.2e-9) & (np.mod(t - 1e-9, period) < 1.3e-9), 1.8, 0.0)
     loop["dn"] = late
     assert len(lock.pulses_outside_window(t, loop, 550)) > 0
+
+
+def ramp_figures(folder):
+    t, loop, phases = lock.read_run(str(folder))
+    return lock.measure_ramp(t, loop, phases)
+
+
+def test_ramp_reads_the_settled_error_and_when_locked_rose(tmp_path):
+    found = ramp_figures(Run(settled=-6e-12, late_kick=3).write(tmp_path))
+    assert found["phase_error_ps"] == pytest.approx((-6 * 8 + 40) / 8, abs=0.2)
+    assert found["locked_rise_ns"] == pytest.approx((FIRST_EDGE + 12 * PERIOD + 0.5e-9) * 1e9, abs=0.01)
+    assert found["locked_rise_vdda_v"] == pytest.approx(SUPPLY)
+    # after locked rose the error runs from -6 ps to the kicked period's +34 ps
+    assert found["locked_error_max_ps"] == pytest.approx(34.0, abs=0.2)
+    assert found["locked_drops"] == 0
+
+
+def test_ramp_counts_drops_and_fails_without_locked(tmp_path):
+    dropped = tmp_path / "dropped"
+    dropped.mkdir()
+    assert ramp_figures(Run(locked_drop=20).write(dropped))["locked_drops"] == 1
+    run = Run()
+    run.signals["locked"] = [(0.0, 0.0)]
+    with pytest.raises(lock.WaveError):
+        ramp_figures(run.write(tmp_path))

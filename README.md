@@ -127,7 +127,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
     make typical    # lock the DLL from power-up, then convert the four test pairs at tt
     make test       # the project's tests, then signoff run on each configuration in signoff/
 
-`make corners` runs the lock and the conversion at every corner and the line's mismatch run. `make sequences` runs the whole macro at tt through starts right after ready, from power-up and after rst_n, a reset during a conversion, a lone stop and two starts before a stop (doc/notes/sequences.md). `make layout` draws the delay line in Magic and runs signoff/listra_delay_line.toml on it: DRC, LVS, the capacitance extraction and the line's delay at vctrl = vdda (doc/notes/layout.md). `make trim`, `make model` and `make datasheet` are not built yet and say so.
+`make corners` runs the conversion at every corner and the line's mismatch run. `make lock` runs convert's first run alone, the DLL from power-up (CORNER=tt by default). `make convergence` runs convert at tt and ff_cold at the loops' fine step and at half of it and writes doc/convergence.rst. `make ramp` runs the lock run at tt with the supply rising over 2 us. `make sequences` runs the whole macro at tt through starts right after ready, from power-up and after rst_n, a reset during a conversion, a lone stop and two starts before a stop (doc/notes/sequences.md). `make layout` draws the delay line in Magic and runs signoff/listra_delay_line.toml on it: DRC, LVS, the capacitance extraction and the line's delay at vctrl = vdda (doc/notes/layout.md). `make trim`, `make model` and `make datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
@@ -136,7 +136,7 @@ The project needs the `signoff` command (the project's sign-off tool), ngspice 4
 | circuits/ | one hand-written SPICE subcircuit a file; listra.spice is the top level |
 | rtl/ | the logic in SystemVerilog, and its d_cosim wrapper |
 | benches/ | ngspice decks, and the held trim code |
-| listra/ | measurement code run by the benches (Python) |
+| listra/ | the benches' runs and measurement code (Python): step.py holds the loops' step control, macro.py the whole-macro runs that convert and sequences share |
 | tests/ | pytest tests of the measurement code, the logic's Icarus testbenches, test inputs in tests/cases/ |
 | synth/, flow/ | Yosys script and the stock OpenROAD flow set-up for the logic |
 | layout/ | the Magic script that draws the delay line |

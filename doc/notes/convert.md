@@ -1,6 +1,6 @@
 # Whole-macro conversion bench
 
-The convert bench (`python3 -m listra.convert`) runs two simulations at each corner. The first is the lock bench's own deck, benches/lock.sp: the DLL from a 10 ns supply ramp, every phase loaded by the input side of its eight latches, with the catches and stagger chains on vctrl and vdda and the supply through 0.5 ohm. It ends at 321 ns, where a reference edge begins, and ngspice's `wrnodev` writes every node voltage. The second run is the whole macro, circuits/listra.spice, with every analog block as transistors and the logic in Icarus through d_cosim. It starts from that state (`uic` with one `.ic` a node) and sends the four test pairs (4.1, 9.7, 15.3 and 24.9 ns, starting 0.05, 1.3, 2.45 and 3.6 ns after a reference edge) through 50 ohm with 50 ps edges. Each pair waits for done before the next start. The bench reads each code on the rising edge of done and compares it with the interval between the start and stop crossings at the macro's pins.
+The convert bench (`python3 -m listra.convert`, with listra/macro.py beneath it) runs two simulations at each corner. The first is the lock deck, benches/lock.sp: the DLL from a 10 ns supply ramp, every phase loaded by the input side of its eight latches, with the catches and stagger chains on vctrl and vdda and the supply through 0.5 ohm. It ends at 449 ns, where a reference edge begins, which leaves room for a 400 ns lock and the eight settled periods after it, and ngspice's `wrnodev` writes every node voltage. The DLL's rows (start-up, lock time, locked periods, phase error, slot DNL and INL, overlap and the locked timing) are read from this run, and the bench prints them before the whole macro starts. `make lock` runs it alone. Both runs take the loops' step control (doc/notes/step_control.md). The second run is the whole macro, circuits/listra.spice, with every analog block as transistors and the logic in Icarus through d_cosim. It starts from that state (`uic` with one `.ic` a node) and sends the four test pairs (4.1, 9.7, 15.3 and 24.9 ns, starting 0.05, 1.3, 2.45 and 3.6 ns after a reference edge) through 50 ohm with 50 ps edges. Each pair waits for done before the next start. The bench reads each code on the rising edge of done and compares it with the interval between the start and stop crossings at the macro's pins.
 
 ## Handing the lock run's state to the whole macro
 
@@ -12,6 +12,8 @@ The logic in Icarus starts with every flip-flop unknown, so the second run pulse
 
 | Figure | Meaning |
 |---|---|
+| startup_ns, lock_ns, locked_periods, phase_error_ps, slot_dnl_ps, slot_inl_ps | the DLL's rows, from the first run (listra/lock.py) |
+| overlap_ps, locked_delay_periods, locked_drops | up/dn overlap at lock, when locked rises against the lock time, and how often it falls, from the first run |
 | pairN_code | code read for pair N |
 | raw_error_ps | largest error of the four pairs |
 | interval_error_ps | largest error less the mean of the four |

@@ -1,6 +1,6 @@
 # DLL benches on the macro's loads
 
-The lock bench (benches/lock.sp) and the mismatch bench (benches/line_mismatch.sp) simulate the DLL with the loads that the rest of the macro puts on it, from benches/macro_loads.spice: both catches armed and idle, both stagger chains on vctrl and vdda, and on every buffered phase the input side of its eight latches. The supply comes through 0.5 ohm, as in the whole macro. The convert bench runs the lock deck as its first run, so the lock bench and convert see the same loop.
+The lock deck (benches/lock.sp, convert's first run) and the mismatch bench (benches/line_mismatch.sp) simulate the DLL with the loads that the rest of the macro puts on it, from benches/macro_loads.spice: both catches armed and idle, both stagger chains on vctrl and vdda, and on every buffered phase the input side of its eight latches. The supply comes through 0.5 ohm, as in the whole macro. The lock deck was a bench of its own until the DLL's rows moved to convert's first run, so that it runs once a corner.
 
 ## Latch inputs as load
 

@@ -1,5 +1,7 @@
 # Phase error wander at ff_cold
 
+The loop runs now take a step control that resolves the PFD and the pump (doc/notes/step_control.md), under which ff_cold locks without a cycle. What follows is the cause as it was found with the 50 ps cap.
+
 At ff_cold the lock bench's phase error never settled. It moved by up to +-15 ps from one reference period to the next until the end of the run, entered the post script's 10 ps band only after locked had risen, and the row locked_after_lock failed there. The other four corners settled. The cause is not in the circuit but in the bench: ngspice's time step is capped at the 50 ps print step, which resolves the PFD's 75 ps pulses at ff_cold in two or three points. With the step capped at 10 ps the loop settles at ff_cold to a fixed phase error and passes every lock row, but the lock run then costs 2.3 times the CPU time, so the benches in CI keep the 50 ps cap for now and locked_after_lock stays pending at ff_cold.
 
 ## What was seen

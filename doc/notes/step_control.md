@@ -1,0 +1,37 @@
+# Step control of the loop runs
+
+Every run that closes the loop (convert's two runs, line_mismatch and make sequences) caps ngspice's step at 50 ps and holds it finer in two windows around each reference edge, with the corners of a PWL source on a node of its own (listra/step.py). Each corner is a breakpoint. ngspice lands on it exactly and restarts from a tenth of the smaller of its last step and the gap to the next corner, so with corners every 10 ps the step inside the window stays between about 0.4 and 5 ps.
+
+| Window | From | To | Corners every |
+|---|---|---|---|
+| reference | the reference source's edge | 280 ps after it | 20 ps |
+| PFD | 200 ps before the buffered ph0 edge | 500 ps after it | 10 ps |
+
+The buffered ph0 edge comes 500 to 630 ps after the reference edge, depending on the corner (REFERENCE_DELAY_PS in listra/step.py, from development runs of the DLL near lock, schematic). The convert and sequences benches write the corners out in Python. Plain decks include benches/step_window.spice, which listra/step.py generates, and set reference_at and ph0_at. After each loop run the bench checks that every edge of upq and dnq in the settled periods lies inside the PFD window, and fails if one does not.
+
+## Why the whole period is not capped
+
+A 50 ps cap leaves the PFD's 75 to 130 ps pulses on two or three time points, and the pump's charge per period then scatters by as much as 30 ps of phase error (doc/notes/ff_cold_wander.md). A global cap fine enough to converge costs too much for the whole macro: at 10 ps the lock run took 2.3 times as long, and the whole macro, estimated at review, about 66 CPU minutes a corner. With the windows the lock run of 449 ns took 13.0 CPU minutes at tt and 13.7 at ff_cold (PFD window alone, run alone on the machine), against about 9 at the 50 ps cap and about 24 at a 10 ps cap scaled to the same length.
+
+## The reference buffer needs its own window
+
+The first control had only the PFD window. On the pump charge bench (benches/pump_charge.sp, which feeds the PFD through two reference buffers and phase buffers, as ph0 reaches it) that control missed the 2 ps step by up to 2.6 ps of phase at ff_cold, and a global 10 ps cap by 1.4 ps (development copies of the bench with the control runs alone, schematic/ff_cold). The ref and fb edges moved against each other by a few picoseconds before they reached the PFD. The squaring inverters and the cross-coupled stage of the reference buffer switch within 30 ps of the source's 50 ps edge, and at the coarse step their delay depends on where the time points fall.
+
+| Control on the pump charge bench (ff_cold) | Largest gap to the 2 ps step |
+|---|---|
+| 50 ps cap | 49 ps |
+| 10 ps cap | 1.4 ps |
+| PFD window only | 2.6 ps |
+| PFD window from 350 ps before ph0 | 2.7 ps |
+| one window from the reference edge to 500 ps after ph0 | 0.25 ps |
+| reference window every 20 ps and PFD window every 10 ps | 0.29 ps |
+
+The last line is the chosen control. The same bench in CI gives 0.29 ps at ff_cold and about 0.5 ps at ff_hot (signoff sim, schematic), against the row's 1 ps. In the DLL the ph0 path holds the same reference buffer, so the reference window is needed there too.
+
+## Measuring the pump's charge
+
+The first version of the bench held vctrl with a source and integrated the source's current over four periods. That figure disagreed between controls by several femtocoulombs at every offset, because ngspice drops to first-order integration after every breakpoint while `meas ... integ` sums the currents by the trapezoidal rule, and every element edge kicks vctrl through the starving gates. The bench now leaves vctrl on the pump's own loop capacitor and takes the move of its mean over one period to the same period four periods later. That is the charge that the loop itself integrates, and the two controls then agree.
+
+## Cost
+
+The windows add about 87 corners a period, each of which costs four or five time points, so a locked period takes about three times the points of the 50 ps cap but only about 1.5 times its CPU time, since short steps need fewer Newton iterations. The CPU time of each bench under this control is in doc/cpu_time.rst.
