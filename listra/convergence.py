@@ -99,10 +99,11 @@ def table(runs=RUNS, output=OUTPUT):
         "==============================",
         "",
         f"The convert bench at tt and ff_cold, schematic, with the loops' step control ({step.COARSE_PS} ps cap, "
-        f"corners every {STEPS[0]:g} ps",
-        f"from {step.WINDOW_PS[0]} to {step.WINDOW_PS[1]} ps around each buffered ph0 edge) and with the "
-        f"corners every {STEPS[1]:g} ps.",
-        "A figure is converged where the two lie within the limit beside it.",
+        f"corners every {STEPS[0] * step.REFERENCE_GAP:g} ps",
+        f"over the first {step.REFERENCE_WINDOW_PS[1]} ps after each reference edge and every {STEPS[0]:g} ps from "
+        f"{step.WINDOW_PS[0]} to {step.WINDOW_PS[1]} ps around",
+        f"each buffered ph0 edge), and with both gaps halved. A figure is converged where the two lie within the "
+        "limit beside it.",
         "",
     ]
     verdict = True
