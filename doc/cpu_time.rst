@@ -2,24 +2,19 @@ CPU time of the benches
 =======================
 
 Every simulation runs on one thread. The times below are the wall times of the
-runs of the ``.ci/run`` of commit 15f4983 on a clean clone, taken from each run
-folder's first and last files. ``make signoff`` ran eight simulations at a time
-on eight cores, since the five whole-macro runs at 3.7 GB and three others at
-1.1 GB fit the machine's memory, so each is its CPU time and somewhat above it.
-The whole ``.ci/run`` took 56.9 minutes, with 320 CPU minutes of user time in
-all (``time`` of the run). The specification rows' runs below add up to 352
-minutes of wall time, the planted faults took 212 seconds, and the drawn line's
-configuration (DRC, LVS, extraction, its row at three corners and its fault)
-about two minutes. Its verdicts were SIGNOFF OPEN for listra and SIGNOFF PASS for
-listra_delay_line.
+runs of the ``.ci/run`` of commit 58b2233 on a clean clone (the circuits and
+benches of this tree), taken from each run folder's first and last files; the
+convert bench's split between its two runs is taken at the lock run's state file.
+``make signoff`` ran seven simulations at a time on a machine of eight cores
+(AMD EPYC, 23 GB). One development simulation of one thread ran beside it for
+all but its last five minutes, and four more for those five minutes, so eight
+and, at the end, up to eleven simulations shared the eight cores.
 
-The last column is the ``.ci/run`` of commit 90526e6, the same circuits and
-benches, which ran seven at a time (``JOBS=7``, because a development lock run
-was still going beside it). It gave the same figures in 52.0 minutes and 295
-CPU minutes, and every run took about a quarter less than at eight. With every
-core busy and five whole-macro runs in memory the runs slow each other, so
-seven at a time is the better choice on this machine; the job rule has not been
-changed to it yet.
+The whole ``.ci/run`` took 101.0 minutes, with 677.5 CPU minutes of user time
+and 3.4 of system time (``time`` of the run). Its verdicts were SIGNOFF OPEN for
+listra, every failing row on the pending list, and SIGNOFF PASS for
+listra_delay_line. The merge check's CI of the same commit, on its own machine,
+reported 2601 seconds (43.4 minutes); its per-run times were not read.
 
 .. list-table::
    :header-rows: 1
@@ -29,79 +24,105 @@ changed to it yet.
      - Minutes a run
      - Runs
      - Minutes in all
-     - In all at seven
-   * - convert
-     - the lock deck (321 ns), then 240.5 ns of the whole macro from its state,
-       then the logic's power
-     - 31.7 (ss_hot) to 43.0 (ff_cold), 35.2 at tt
+   * - convert, first run
+     - the DLL from power-up with the macro's loads, 449 ns, under the step control
+     - 25.1 (ss_cold) to 28.8 (ss_hot), 25.5 at tt
      - 5
-     - 178.1
-     - 135.0
-   * - lock
-     - 321 ns of the DLL with the macro's loads, from power-up
-     - 5.7 (ss_hot) to 8.2 (ff_cold), 6.4 at tt
+     - 134.2
+   * - convert, second run
+     - 240.5 ns of the whole macro from the first run's state, under the step
+       control, then the logic's power
+     - 59.9 (ss_hot) to 64.9 (ff_cold), 62.6 at tt
      - 5
-     - 33.2
-     - 32.7
+     - 309.9
    * - line_mismatch
-     - 120 ns of the DLL with the macro's loads, from near lock
-     - 2.4 to 4.1
+     - 120 ns of the DLL with the macro's loads, from near lock, under the step control
+     - 6.4 to 8.4
      - 16
-     - 45.7
-     - 39.9
+     - 117.2
+   * - pump_charge
+     - the PFD and pump at nine phase offsets, under the step control and at a 2 ps cap
+     - 19.2 (ff_hot), 20.0 (ff_cold)
+     - 2
+     - 39.2
    * - pfd_release
      - 80 releases of the PFD's start state, from the corner's shortest line
-     - 6.0 to 7.6
+     - 3.4 to 5.9
      - 5
-     - 35.2
-     - 21.2
+     - 23.3
    * - lock_detect
      - the line at four forced control voltages with the detector
-     - 3.1 to 5.8
+     - 2.8 to 5.6
      - 5
-     - 19.8
-     - 15.9
+     - 18.0
    * - latch
      - two banks over 24 clocks, and the offset ramp
-     - 2.5 to 3.1
+     - 2.2 to 2.7
      - 5
-     - 13.9
-     - 14.0
+     - 12.6
    * - flow
      - the stock OpenROAD flow on two threads
-     - 19.6
+     - 12.6
      - 1
-     - 19.6
-     - 12.5
-   * - cosim, edge, cp_buffer, cp_ratio, logic
+     - 12.6
+   * - cosim, edge, cp_buffer, cp_ratio, logic, the planted faults
      - short transients, one AC run, a DC sweep, Icarus testbenches
-     - under 1.0
-     - 17
-     - 6.7
-     - 9.7
+     - under 1.0 (the faults 3.6 in all)
+     - 24
+     - about 10
 
-The plan's budget is 15 CPU minutes a corner for convert, 5 for lock and 2 for
-a mismatch sample, and 200 CPU minutes for the whole CI. All three benches and
-the sum are over it (signoff/pending, cpu_budget). Against the CI of e1b9586
-(293 CPU minutes, 57.7 minutes at six at a time) the PFD's release sweep now
-runs at every corner, which adds about 17 minutes. On a machine of two cores
-this CI would take about 160 minutes.
+Against the plan's budget
+-------------------------
 
-convert is the largest miss. What remains is set by the length of its second
-run and the cost of a time point of the whole macro. The four pairs hold 54 ns
-of intervals, and each waits 7 to 8 periods for done and ready, so the run is
-about 225 ns at least, on top of the 5 to 8 minutes of the lock run that starts
-it. Three steps are recorded: the split into a lock run and a whole-macro run
-(05a2028), trtol at 7 with d_cosim's delay above the largest step (e1b9586),
-and a trial of simulator options on a 45 ns slice (doc/notes/convert.md), of
-which device bypass saved 13% but moved the locked phase error by 4 ps, and
-none was kept.
+The plan allows 15 CPU minutes a corner for convert, 5 of them for its lock run,
+2 for a mismatch sample and 200 for the whole CI, and the CI must finish within
+60 minutes on eight cores. On this run convert took 86.4 to 92.4 minutes a
+corner, its lock run 25.1 to 28.8, a mismatch sample 6.4 to 8.4, the CI 677.5
+CPU minutes and 101.0 minutes of wall time: every one of them is over
+(signoff/pending, cpu_budget). On a machine of two cores this CI would take
+several hours.
 
-The benches cap ngspice's step at 50 ps. At 10 ps the lock bench settles at
-ff_cold but takes 2.3 times as long (doc/notes/ff_cold_wander.md), which the
-budget cannot carry today.
+Against the CI of 15f4983 (the 50 ps cap everywhere, a lock bench of its own, 320
+CPU minutes in 56.9 minutes at eight at a time) the lock deck now runs once a
+corner, which removed the lock bench's 33 minutes, but every loop run costs two
+to three times as much:
 
-lock and line_mismatch load the phases with the latches' input side, merged
-into one instance of eight a phase, and carry the stagger chains, which is
-where F2 asked for their vctrl load. The lock detector added about a minute to
-each lock run (doc/notes/dll_benches.md).
+* The step control holds the step fine around each reference edge with the
+  corners of a PWL source. ngspice lands on each corner and restarts from a tenth
+  of the gap to the next one, so each corner costs four or five time points. In
+  the last eight periods of the tt lock run a period took 457 time points: 310
+  in the PFD's window of 700 ps (a mean step of 2.3 ps), 69 in the reference
+  window of 280 ps, and 78 in the remaining 3 ns. A plain 10 ps cap takes about
+  as many points and is not converged (doc/notes/step_control.md).
+* The lock run lasts 449 ns rather than 321 ns, so that a lock time of up to
+  400 ns would be seen with its settled periods.
+* The runs slow each other. The first run at tt took 25.5 minutes here; the
+  same deck with the PFD window alone took 13.0 CPU minutes run alone on the
+  machine. Five whole-macro runs hold 3.7 GB each, and with seven or eight
+  simulations at a time each one runs at about half its speed alone.
+
+What sets the whole macro's run is unchanged: its 240 ns hold four pairs of 54 ns
+in all, each followed by the logic's 7 to 8 periods from stop to done, and every
+time point evaluates the 3100 transistors of the 136 latches.
+
+Tried for this budget
+---------------------
+
+* The split of convert into a lock run and a whole-macro run (05a2028), trtol 7
+  with d_cosim's delay above the largest step (e1b9586), and simulator options on
+  a 45 ns slice, of which device bypass saved 13% but moved the locked phase
+  error by 4 ps (doc/notes/convert.md). Device bypass under the step control
+  gave no clear saving on slices of the lock run.
+* The lock deck once a corner, as convert's first run (60c002b).
+* A 10 ps cap over the whole period in place of the windows: the pump charge
+  bench's gap was 1.4 ps at ff_cold against its row's 1 ps
+  (doc/notes/step_control.md).
+* Seven simulations at a time rather than eight (``make signoff``).
+* Narrower windows on the pump charge bench: -100 to 450 ps around the
+  buffered ph0 edge meets its row at ff_cold and ff_hot with 13% fewer time
+  points, and -100 to 400 ps with a shorter reference window saves a fifth but
+  misses at ff_hot (doc/notes/step_control.md). Neither is adopted.
+
+What is left is the whole macro's length: a shorter time from stop to done in
+the logic, which its timing at the slow corner bounds, or fewer than four pairs
+in one run, which the rows of the specification fix.

@@ -215,8 +215,8 @@ part is not built yet, ``signoff/pending`` lists it.
      - ``locked_phase_agreement``: convert's two locked phase errors, each a
        mean over eight periods, within 5 ps at every corner. With the latches'
        decision and output stages starting idle after the handover, the
-       difference is +4.6 ps at tt and -2.6 to +3.2 ps at the other corners
-       with the reworked pump (CI of 15f4983, schematic).
+       difference is -0.12 to +0.63 ps at the five corners with the reworked
+       pump, under the loops' step control (CI of 58b2233, schematic).
    * - F3
      - high
      - Slot INL over 16 mismatch samples reached 70.2 ps against 40 ps; the
@@ -225,9 +225,11 @@ part is not built yet, ``signoff/pending`` lists it.
        the pump reworked for the added gate load (not done yet).
      - ``line_mismatch`` prints each sample's phase error and the INL of the
        line's own slots apart from the slot INL; ``slot_inl_mismatch``
-       (pending). The line's own INL is at most 35.4 ps in every sample, and
-       the samples above 40 ps carry a static phase error of -30 to +68 ps, so
-       the mismatch to fix is in the PFD and pump.
+       (pending). Under the loops' step control (CI of 58b2233, schematic)
+       the slot INL is 14.27 to 43.55 ps, the line's own INL 14.74 to
+       39.84 ps and the static phase errors -13.35 to +31.67 ps; of the two
+       samples above 40 ps one passes through its phase error and one through
+       its line, so the mismatch to fix is in both.
    * - F4
      - high
      - With a supply that rises over 2 us the release timer let the loop go
@@ -258,12 +260,12 @@ part is not built yet, ``signoff/pending`` lists it.
        tap's rise (1.1 ns at ss_cold, 0.8 ns at ff_hot), after which the
        latches are back in precharge and their output latches hold the
        decision.
-     - ``latch_load_shift`` in convert (CI of 15f4983, schematic): the
-       phases move by 3.3 to 17.8 ps
-       from the second pair on, but the precharge kicks them by up to 41 ps
+     - ``latch_load_shift`` in convert (CI of 58b2233, schematic): the
+       phases move by 2.3 to 16.7 ps
+       from the second pair on, but the precharge kicks them by up to 33.3 ps
        for about 1.5 ns, starting 1.8 ns after the start (pending). The mean
-       error of the four pairs is -15.6 to +15.6 ps at the five corners, where
-       it was -62.5 to -15.6 ps.
+       error of the four pairs is -31.3 to +15.6 ps at the five corners, where
+       it was -62.5 to -15.6 ps before the pulse.
    * - F7
      - medium
      - pfd_release counted wrong pairings at ss because it judged up at the
@@ -273,7 +275,7 @@ part is not built yet, ``signoff/pending`` lists it.
        corner. Drivers that swing rail to rail were built and made the loop
        wander, so the original drivers stay and their swing is not met
        (``doc/notes/pfd_release_corners.md``, four attempts).
-     - ``pfd_wrong_pairings`` at every corner: 0 (CI of 15f4983,
+     - ``pfd_wrong_pairings`` at every corner: 0 (CI of 58b2233,
        schematic). The driver swing is pending (``pfd_release_corners``).
    * - F8
      - medium
@@ -283,18 +285,18 @@ part is not built yet, ``signoff/pending`` lists it.
        four-times reference, and the PFD's reset loop lost its starving
        devices. The wander at ff_cold comes from the bench: with ngspice's
        step capped at 50 ps the PFD's 75 ps pulses fall on two or three time
-       points, and the charge per pulse jumps with where they fall. A 10 ps
-       cap settles it, at 2.3 times the CPU time
-       (``doc/notes/ff_cold_wander.md``).
-     - ``phase_error`` at every corner: -2.0 to +8.8 ps (CI of 15f4983,
-       schematic), so at least 11 ps of margin. ``locked_after_lock`` at ff_cold still fails with the
-       50 ps cap that CI runs (pending).
+       points, and the charge per pulse jumps with where they fall
+       (``doc/notes/ff_cold_wander.md``). The loops' step control of C1
+       settles it.
+     - ``phase_error`` at every corner: +2.92 to +6.68 ps under the step
+       control (CI of 58b2233, schematic), so at least 13 ps of margin;
+       ``locked_after_lock`` is met at ff_cold (18.1 periods).
    * - F9
      - medium
      - The stagger chain had no row.
      - Its steps are taken in convert from both chains' taps at every start
        and stop, with the banks firing on live phases.
-     - ``stagger_step``: 7.0 to 15.8 ps against 6.25 ps (CI of 15f4983,
+     - ``stagger_step``: 7.16 to 16.63 ps against 6.25 ps (CI of 58b2233,
        schematic; pending); the chain is not resized yet.
    * - F10
      - medium
@@ -303,7 +305,7 @@ part is not built yet, ``signoff/pending`` lists it.
      - The legs are 1, 2, 4 and 8 units of the up source's own 1/1 device,
        each with as many switch units, so every code adds 2.5% of dn.
      - ``trim_monotonic`` at tt from ``cp_ratio``: the smallest rise of up/dn
-       from one code to the next is 2.45% (at least 1%; CI of 15f4983,
+       from one code to the next is 2.45% (at least 1%; CI of 58b2233,
        schematic).
    * - F11
      - medium
@@ -399,8 +401,9 @@ runs.
        and every 10 ps from 200 ps before to 500 ps after the buffered ph0
        edge (doc/notes/step_control.md).
      - ``pump_step_convergence`` at ff_cold and ff_hot (``pump_charge``);
-       ``make convergence`` and doc/convergence.rst at tt and ff_cold;
-       ``make ramp`` at tt.
+       ``make convergence`` and doc/convergence.rst at tt and ff_cold, where
+       the slot DNL at ff_cold moves by 2.09 ps against 2 ps (pending,
+       ``loop_convergence``); ``make ramp`` at tt.
    * - C2
      - high
      - locked is the detector's phase pattern, which passes lines from about
@@ -487,7 +490,10 @@ Review of the second revision
      - A fine step only in windows around each reference edge, held by PWL
        corners. On the pump bench the windows stay within 0.3 and 0.5 ps of
        a 2 ps step at ff_cold and ff_hot, where a 10 ps cap missed by 1.4 ps.
-     - ``pump_step_convergence``; ``make convergence``.
+     - ``pump_step_convergence``; ``make convergence``. The windows' corners
+       make a locked period cost about 457 time points, and CI is over the
+       plan's CPU budget and wall time (doc/cpu_time.rst; pending,
+       ``cpu_budget``).
    * - D2
      - high
      - The trim's reach is asymmetric and smaller than planned, and the mid

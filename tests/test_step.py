@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -84,3 +86,13 @@ def test_window_include_spans_both_windows():
     assert corners[15] == "{ph0_at-200p}" and corners[-1] == "{ph0_at+500p}"
     assert len(corners) == 15 + 71
     assert "4n 0 r=0 td={reference_at})" in text
+
+
+def test_plain_loop_decks_cap_the_step_at_the_coarse_step():
+    # lock.sp (convert's first run) and line_mismatch.sp carry their tran line
+    # as written, so their cap must be the one that the step control names
+    for deck in ("benches/lock.sp", "benches/line_mismatch.sp"):
+        with open(deck) as handle:
+            lines = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", handle.read(), re.MULTILINE)
+        assert lines, deck
+        assert all(cap == f"{step.COARSE_PS}p" for _, _, cap in lines), deck

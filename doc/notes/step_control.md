@@ -35,3 +35,32 @@ The first version of the bench held vctrl with a source and integrated the sourc
 ## Cost
 
 The windows add about 87 corners a period, each of which costs four or five time points, so a locked period takes about three times the points of the 50 ps cap but only about 1.5 times its CPU time, since short steps need fewer Newton iterations. The CPU time of each bench under this control is in doc/cpu_time.rst.
+
+## Where the time points go, and cheaper windows
+
+In the last eight periods of the tt lock run of the CI of 58b2233 a period took 457 time points: 310 in the PFD window (700 ps, a mean step of 2.3 ps), 69 in the reference window (280 ps) and 78 in the other 3 ns. So the windows, not the 50 ps cap, set the cost of a loop run, and a shorter window saves in proportion. In that run the PFD's flip-flop outputs upq and dnq rose 205 to 211 ps after the buffered ph0 edge and fell 309 to 311 ps after it, so the charge is delivered from about 200 to 450 ps, and the phase buffers' edges that set the PFD's inputs lie before 0.
+
+Development copies of the pump charge bench with narrower windows (schematic, run beside other simulations; ff_hot only where ff_cold met the row):
+
+| PFD window around the buffered ph0 edge | Reference window | Largest gap to the 2 ps step, ff_cold | ff_hot | Time points over the 33 ns run at ff_cold |
+|---|---|---|---|---|
+| -200 to 500 ps (the control, CI of 58b2233) | 0 to 280 ps | 0.29 ps | 0.45 ps | 3868 |
+| -100 to 450 ps | 0 to 280 ps | 0.34 ps | 0.72 ps | 3355 |
+| 0 to 450 ps | 0 to 280 ps | 4.68 ps | not run | 3019 |
+| -200 to 400 ps | 0 to 280 ps | 0.29 ps | not run | 3520 |
+| -100 to 400 ps | 0 to 200 ps | 0.41 ps | 2.22 ps | 3057 |
+
+A window that starts at the buffered ph0 edge misses the row by far, so the 100 ps before it, where the phase buffers switch, must stay fine, and the last line, a fifth fewer points, misses at ff_hot. The second line meets the row at both corners with 13% fewer points and less margin (0.72 ps against 1 ps). That is too small a saving for the budget (doc/cpu_time.rst), and the control is not changed.
+
+## The coarse cap and the slot DNL
+
+The slot DNL at ff_cold moved by 2.09 ps between the fine step and half of it (doc/convergence.rst), in the slot ph2 to ph3, whose edges fall between the windows under the 50 ps cap. The first run alone at ff_cold with the cap at 25 ps (lock.sp's tran line, development copy, schematic) gave the last two lines; the first two are convert's first run in doc/convergence.rst:
+
+| Cap | Fine step | Static phase error | Slot DNL | Slot INL | Lock time |
+|---|---|---|---|---|---|
+| 50 ps | 10 ps | +2.92 ps | 5.07 ps | 6.48 ps | 104.5 ns |
+| 50 ps | 5 ps | +3.08 ps | 7.16 ps | 6.17 ps | 104.5 ns |
+| 25 ps | 10 ps | +2.98 ps | 4.74 ps | 6.01 ps | 104.5 ns |
+| 25 ps | 5 ps | +3.04 ps | 4.75 ps | 6.00 ps | 104.5 ns |
+
+At 25 ps the DNL moves by 0.01 ps when the fine step halves, so the move at 50 ps is the cap's. The run took 29.5 minutes against 27.5 at 50 ps in the CI, each beside seven other simulations. The cap is not changed yet: it would apply to every loop run, and the convergence table and CI must be run again under it.
