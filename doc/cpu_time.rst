@@ -2,19 +2,20 @@ CPU time of the benches
 =======================
 
 Every simulation runs on one thread. The times below are the wall times of the
-runs of the ``.ci/run`` of commit 58b2233 on a clean clone (the circuits and
+runs of the ``.ci/run`` of commit 823612c on a clean clone (the circuits and
 benches of this tree), taken from each run folder's first and last files; the
 convert bench's split between its two runs is taken at the lock run's state file.
 ``make signoff`` ran seven simulations at a time on a machine of eight cores
-(AMD EPYC, 23 GB). One development simulation of one thread ran beside it for
-all but its last five minutes, and four more for those five minutes, so eight
-and, at the end, up to eleven simulations shared the eight cores.
+(AMD EPYC, 23 GB), with nothing else running.
 
-The whole ``.ci/run`` took 101.0 minutes, with 677.5 CPU minutes of user time
-and 3.4 of system time (``time`` of the run). Its verdicts were SIGNOFF OPEN for
+The whole ``.ci/run`` took 85.7 minutes, with 581.2 CPU minutes of user time
+and 2.9 of system time (``time`` of the run). Its verdicts were SIGNOFF OPEN for
 listra, every failing row on the pending list, and SIGNOFF PASS for
-listra_delay_line. The merge check's CI of the same commit, on its own machine,
-reported 2601 seconds (43.4 minutes); its per-run times were not read.
+listra_delay_line. The ``.ci/run`` of commit 58b2233, with the same circuits
+and benches and the same figures, took 101.0 minutes and 677.5 CPU minutes on
+the same machine with one development simulation beside it, and the merge
+check's CI of that commit reported 2601 seconds (43.4 minutes) on its own
+machine, whose per-run times were not read.
 
 .. list-table::
    :header-rows: 1
@@ -26,60 +27,61 @@ reported 2601 seconds (43.4 minutes); its per-run times were not read.
      - Minutes in all
    * - convert, first run
      - the DLL from power-up with the macro's loads, 449 ns, under the step control
-     - 25.1 (ss_cold) to 28.8 (ss_hot), 25.5 at tt
+     - 22.9 (ss_hot) to 26.7 (ss_cold), 24.8 at tt
      - 5
-     - 134.2
+     - 123.8
    * - convert, second run
      - 240.5 ns of the whole macro from the first run's state, under the step
        control, then the logic's power
-     - 59.9 (ss_hot) to 64.9 (ff_cold), 62.6 at tt
+     - 49.2 (ss_hot) to 53.6 (ff_cold), 51.1 at tt
      - 5
-     - 309.9
+     - 256.8
    * - line_mismatch
      - 120 ns of the DLL with the macro's loads, from near lock, under the step control
-     - 6.4 to 8.4
+     - 6.1 to 8.0
      - 16
-     - 117.2
+     - 109.9
    * - pump_charge
      - the PFD and pump at nine phase offsets, under the step control and at a 2 ps cap
-     - 19.2 (ff_hot), 20.0 (ff_cold)
+     - 12.3 (ff_hot), 13.1 (ff_cold)
      - 2
-     - 39.2
+     - 25.4
    * - pfd_release
      - 80 releases of the PFD's start state, from the corner's shortest line
-     - 3.4 to 5.9
+     - 2.9 to 4.3
      - 5
-     - 23.3
+     - 17.6
    * - lock_detect
      - the line at four forced control voltages with the detector
-     - 2.8 to 5.6
+     - 1.8 to 3.5
      - 5
-     - 18.0
+     - 12.0
    * - latch
      - two banks over 24 clocks, and the offset ramp
-     - 2.2 to 2.7
+     - 1.7 to 2.0
      - 5
-     - 12.6
+     - 8.8
    * - flow
      - the stock OpenROAD flow on two threads
-     - 12.6
+     - 10.2
      - 1
-     - 12.6
+     - 10.2
    * - cosim, edge, cp_buffer, cp_ratio, logic, the planted faults
      - short transients, one AC run, a DC sweep, Icarus testbenches
-     - under 1.0 (the faults 3.6 in all)
+     - under 1.0 (the faults 2.7 in all)
      - 24
-     - about 10
+     - 7.2
 
 Against the plan's budget
 -------------------------
 
 The plan allows 15 CPU minutes a corner for convert, 5 of them for its lock run,
 2 for a mismatch sample and 200 for the whole CI, and the CI must finish within
-60 minutes on eight cores. On this run convert took 86.4 to 92.4 minutes a
-corner, its lock run 25.1 to 28.8, a mismatch sample 6.4 to 8.4, the CI 677.5
-CPU minutes and 101.0 minutes of wall time: every one of them is over
-(signoff/pending, cpu_budget). On a machine of two cores this CI would take
+60 minutes on eight cores. On this run convert took 72.1 to 79.4 minutes a
+corner, its lock run 22.9 to 26.7, a mismatch sample 6.1 to 8.0, the CI 581.2
+CPU minutes and 85.7 minutes of wall time: every one of them is over
+(signoff/pending, cpu_budget). The five convert runs alone set the wall time,
+since each lasts 72 to 79 minutes. On a machine of two cores this CI would take
 several hours.
 
 Against the CI of 15f4983 (the 50 ps cap everywhere, a lock bench of its own, 320
@@ -96,10 +98,11 @@ to three times as much:
   as many points and is not converged (doc/notes/step_control.md).
 * The lock run lasts 449 ns rather than 321 ns, so that a lock time of up to
   400 ns would be seen with its settled periods.
-* The runs slow each other. The first run at tt took 25.5 minutes here; the
-  same deck with the PFD window alone took 13.0 CPU minutes run alone on the
-  machine. Five whole-macro runs hold 3.7 GB each, and with seven or eight
-  simulations at a time each one runs at about half its speed alone.
+* The runs slow each other. The first run at tt took 24.8 minutes here; the
+  same deck with the PFD window alone, about a sixth fewer time points, took
+  13.0 CPU minutes run alone on the machine. Five whole-macro runs hold 3.7 GB
+  each, and with seven simulations at a time each one runs at roughly 60% of
+  its speed alone.
 
 What sets the whole macro's run is unchanged: its 240 ns hold four pairs of 54 ns
 in all, each followed by the logic's 7 to 8 periods from stop to done, and every

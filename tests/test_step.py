@@ -96,3 +96,7 @@ def test_plain_loop_decks_cap_the_step_at_the_coarse_step():
             lines = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", handle.read(), re.MULTILINE)
         assert lines, deck
         assert all(cap == f"{step.COARSE_PS}p" for _, _, cap in lines), deck
+    # the pump charge bench runs the control first and then its 2 ps reference
+    with open("benches/pump_charge.sp") as handle:
+        caps = re.findall(r"^\s*tran \S+ \S+ 0 (\S+)$", handle.read(), re.MULTILINE)
+    assert caps == [f"{step.COARSE_PS}p", "2p"]

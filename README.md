@@ -44,7 +44,7 @@ where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the n
 
 ## Results
 
-All figures come from the `.ci/run` of commit 58b2233 on a clean clone (`signoff run` on each configuration in signoff/), whose circuits and benches are this tree's, except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
+All figures come from the `.ci/run` of commit 58b2233 on a clean clone (`signoff run` on each configuration in signoff/), whose circuits and benches are this tree's, except where a row names another run; the `.ci/run` of commit 823612c gave the same figures. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
 
 Every run that closes the loop (convert's two runs, line_mismatch, make sequences) caps ngspice's step at 50 ps and holds it finer around each reference edge, where the reference buffer switches and the PFD and pump act (doc/notes/step_control.md). On the pump charge bench (PFD and pump, phase errors of -20 to +20 ps, schematic) that control's charge a period lies within 0.29 ps of phase at ff_cold and 0.45 ps at ff_hot of a 2 ps step's, against the row's 1 ps. make convergence (doc/convergence.rst, commit 60c002b, schematic) runs convert at tt and ff_cold under the control and with its fine step halved: every DLL and whole-macro figure agrees within its limit except the slot DNL at ff_cold, which moves by 2.09 ps against 2 ps (signoff/pending, loop_convergence).
 
@@ -121,7 +121,7 @@ The drawn delay line (signoff/listra_delay_line.toml, extracted layout, doc/note
 
 The DLL's rows above still run on the schematic line. On the extracted line, before the pump rework and under the 50 ps cap, the DLL locked at tt with a phase error of +16.4 ps, and at ss_cold it had not settled by the end of the lock run (signoff/pending, extracted_line).
 
-The CI's CPU and wall time, bench by bench, is in doc/cpu_time.rst: 677.5 CPU minutes in 101.0 minutes on eight cores for this run, over the plan's 200 and 60 (signoff/pending, cpu_budget).
+The CI's CPU and wall time, bench by bench, is in doc/cpu_time.rst: 581.2 CPU minutes in 85.7 minutes on eight cores for the `.ci/run` of commit 823612c, over the plan's 200 and 60 (signoff/pending, cpu_budget).
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their best figure and reason in signoff/pending, which CI prints. Figures at the crossings of supply, temperature, process and passives outside the five corners are in doc/crossings.rst.
 

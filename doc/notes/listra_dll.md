@@ -50,9 +50,9 @@ The lock rows at every corner are in the README. The lock bench runs 321 ns from
 
 ## Open problems
 
-**Static phase error and overlap across corners.** With the pump at twice the current on 4.8 pF and the PFD's reset loop of plain gates, the static phase error lies between -2.0 ps (tt) and +8.8 ps (ff_hot) and the overlap between 77.6 and 129.5 ps at the five corners (lock, schematic, README). Before that rework the error reached +18.8 ps at ss_cold and the overlap 199 ps at ss_hot (doc/notes/pump_margin.md, doc/notes/pfd_overlap.md). At ff_cold the error still cycles by a few ps from one period to the next, which comes from the bench's 50 ps step cap (doc/notes/ff_cold_wander.md).
+**Static phase error and overlap across corners.** With the pump at twice the current on 4.8 pF and the PFD's reset loop of plain gates, the static phase error lies between -2.0 ps (tt) and +8.8 ps (ff_hot) and the overlap between 77.6 and 129.5 ps at the five corners (lock, schematic, README). Before that rework the error reached +18.8 ps at ss_cold and the overlap 199 ps at ss_hot (doc/notes/pump_margin.md, doc/notes/pfd_overlap.md). At ff_cold the error still cycles by a few ps from one period to the next, which comes from the bench's 50 ps step cap (doc/notes/ff_cold_wander.md). Under the loops' step control (convert's first run in the CI of 58b2233, schematic) the error is +2.92 ps (ff_cold) to +6.68 ps (ss_cold), the overlap 73.7 to 135.3 ps, and the cycling at ff_cold is gone (doc/notes/step_control.md).
 
-**Element mismatch.** The 16 mismatch samples of the `.ci/run` of commit 90526e6 give slot INL from 14.8 to 57.0 ps against 40 ps, two of them above it (45.6 and 57.0 ps; line_mismatch, schematic/tt). The line's own INL is 15.9 to 35.6 ps in every sample, and the two above 40 ps carry a static phase error of +42.7 and +51.3 ps, so their excess is the PFD's and pump's mismatch. With the earlier pump the worst sample was 72.4 ps and five were above 40 ps. Before the pump changes, two samples had given slot DNL up to 43 ps and slot INL of 74 and 32 ps. The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Larger starving devices, or a lock point at higher overdrive, are needed. For 5 ps the element current has to scatter by about 2% or less. With the starving NMOS at 2 um^2 and 0.3 V of overdrive, a Pelgrom coefficient near 5 mV um gives about 3.5 mV and 2.5% from that device alone, before the starving PMOS, the switching devices, the keepers and the phase buffers. Quartering its threshold scatter takes 16 times the area (for example 16/2 in place of 4/0.5), and on 36 elements that puts about 9 pF of gate on vctrl, more than four times the loop capacitor, so the pump current and loop capacitor would have to be reworked with it. Which device dominates has not been simulated.
+**Element mismatch.** The 16 mismatch samples of the `.ci/run` of commit 90526e6 give slot INL from 14.8 to 57.0 ps against 40 ps, two of them above it (45.6 and 57.0 ps; line_mismatch, schematic/tt). The line's own INL is 15.9 to 35.6 ps in every sample, and the two above 40 ps carry a static phase error of +42.7 and +51.3 ps, so their excess is the PFD's and pump's mismatch. With the earlier pump the worst sample was 72.4 ps and five were above 40 ps. Under the loops' step control (CI of 58b2233, same seed) the samples give 14.27 to 43.55 ps, again two above 40 ps: sample 11 at 43.55 ps through its static phase error (+31.67 ps), and sample 3 at 41.01 ps through the line itself (its own INL 39.84 ps); the line's own INL spans 14.74 to 39.84 ps and the phase errors -13.35 to +31.67 ps. Before the pump changes, two samples had given slot DNL up to 43 ps and slot INL of 74 and 32 ps. The slot widths scatter by about 20 ps rms, four times the 5 ps budget. The starving devices run near 0.3 V of overdrive, where a few millivolts of threshold move the element current by a few percent. Larger starving devices, or a lock point at higher overdrive, are needed. For 5 ps the element current has to scatter by about 2% or less. With the starving NMOS at 2 um^2 and 0.3 V of overdrive, a Pelgrom coefficient near 5 mV um gives about 3.5 mV and 2.5% from that device alone, before the starving PMOS, the switching devices, the keepers and the phase buffers. Quartering its threshold scatter takes 16 times the area (for example 16/2 in place of 4/0.5), and on 36 elements that puts about 9 pF of gate on vctrl, more than four times the loop capacitor, so the pump current and loop capacitor would have to be reworked with it. Which device dominates has not been simulated.
 
 ## Problems met and fixed
 

@@ -37,7 +37,7 @@ The budget is 62.5 ps within 10%, so the slow corners sit near its edge. The fas
 
 ## Steps on live phases
 
-The convert bench times both chains' taps at every start and stop of the whole macro, with the banks firing on live phases (stagger_step_error_ps, the row stagger_step). In the CI of 90526e6 the largest step error is 14.1 ps at tt, 13.5 ps at ss_cold, 7.0 ps at ss_hot, 15.8 ps at ff_cold and 10.3 ps at ff_hot, against 6.25 ps (schematic). Two things show in the steps that the bench prints. The first step is short at four corners (48 to 61 ps at tt, 47 to 56 ps at ff_cold; 56 to 64 ps at ss_hot) and the third long at tt and ss (62 to 76 ps), so the chain's own sizing is off by 5 to 10 ps once its banks and their clock-pulse generators are its load. On top of that each step moves by up to 17 ps from one edge to the next (ff_hot's third step, 52.6 to 70.0 ps), with the same chain and the same bias, which points at the firing banks' supply current and kickback while the next tap is on its way. The chain has not been resized for this, and no attempt is recorded yet.
+The convert bench times both chains' taps at every start and stop of the whole macro, with the banks firing on live phases (stagger_step_error_ps, the row stagger_step). In the CI of 90526e6 the largest step error is 14.1 ps at tt, 13.5 ps at ss_cold, 7.0 ps at ss_hot, 15.8 ps at ff_cold and 10.3 ps at ff_hot, against 6.25 ps (schematic). Under the loops' step control (CI of 58b2233) it is 14.29, 13.30, 7.16, 16.63 and 10.35 ps. Two things show in the steps that the bench prints. The first step is short at four corners (48 to 61 ps at tt, 47 to 56 ps at ff_cold; 56 to 64 ps at ss_hot) and the third long at tt and ss (62 to 76 ps), so the chain's own sizing is off by 5 to 10 ps once its banks and their clock-pulse generators are its load. On top of that each step moves by up to 17 ps from one edge to the next (ff_hot's third step, 52.6 to 70.0 ps), with the same chain and the same bias, which points at the firing banks' supply current and kickback while the next tap is on its way. The chain has not been resized for this, and no attempt is recorded yet.
 
 ## Design failures met
 
