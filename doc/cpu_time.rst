@@ -114,8 +114,7 @@ Tried for this budget
 * The split of convert into a lock run and a whole-macro run (05a2028), trtol 7
   with d_cosim's delay above the largest step (e1b9586), and simulator options on
   a 45 ns slice, of which device bypass saved 13% but moved the locked phase
-  error by 4 ps (doc/notes/convert.md). Device bypass under the step control
-  gave no clear saving on slices of the lock run.
+  error by 4 ps (doc/notes/convert.md).
 * The lock deck once a corner, as convert's first run (60c002b).
 * A 10 ps cap over the whole period in place of the windows: the pump charge
   bench's gap was 1.4 ps at ff_cold against its row's 1 ps

@@ -40,7 +40,7 @@ The windows add about 87 corners a period, each of which costs four or five time
 
 In the last eight periods of the tt lock run of the CI of 58b2233 a period took 457 time points: 310 in the PFD window (700 ps, a mean step of 2.3 ps), 69 in the reference window (280 ps) and 78 in the other 3 ns. So the windows, not the 50 ps cap, set the cost of a loop run, and a shorter window saves in proportion. In that run the PFD's flip-flop outputs upq and dnq rose 205 to 211 ps after the buffered ph0 edge and fell 309 to 311 ps after it, so the charge is delivered from about 200 to 450 ps, and the phase buffers' edges that set the PFD's inputs lie before 0.
 
-Development copies of the pump charge bench with narrower windows (schematic, run beside other simulations; ff_hot only where ff_cold met the row):
+Development copies of the pump charge bench with narrower windows (schematic, run beside other simulations; ff_hot was run for two of the three lines that met the row at ff_cold):
 
 | PFD window around the buffered ph0 edge | Reference window | Largest gap to the 2 ps step, ff_cold | ff_hot | Time points over the 33 ns run at ff_cold |
 |---|---|---|---|---|
@@ -63,4 +63,4 @@ The slot DNL at ff_cold moved by 2.09 ps between the fine step and half of it (d
 | 25 ps | 10 ps | +2.98 ps | 4.74 ps | 6.01 ps | 104.5 ns |
 | 25 ps | 5 ps | +3.04 ps | 4.75 ps | 6.00 ps | 104.5 ns |
 
-At 25 ps the DNL moves by 0.01 ps when the fine step halves, so the move at 50 ps is the cap's. The run took 29.5 minutes against 27.5 at 50 ps in the CI, each beside seven other simulations. The cap is not changed yet: it would apply to every loop run, and the convergence table and CI must be run again under it.
+At 25 ps the DNL moves by 0.01 ps when the fine step halves, which points at the 50 ps cap as the cause of the move. Only the first run at ff_cold was run at 25 ps; the whole macro and tt were not. The run took 29.5 minutes against 27.5 at 50 ps in the CI, each beside seven other simulations. The cap is not changed yet: it would apply to every loop run, and the convergence table and CI must be run again under it.
