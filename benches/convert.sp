@@ -71,7 +71,7 @@ Ccode13 code13 0 10f
 set num_threads=1
 * ngspice cuts trtol to 1 for any XSPICE instance, which doubles the time points.
 * d_cosim runs the logic only on accepted steps, and its output delay exceeds the
-* largest step (tmax, 50 ps), so trtol goes back to 7.
+* largest step (tmax, 25 ps), so trtol goes back to 7.
 set xtrtol=7
 save @SAVE@
 @TRAN@

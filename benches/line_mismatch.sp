@@ -58,7 +58,7 @@ Rarm arm_source arm 1k
 .control
 set num_threads=1
 
-tran 50p 120n 0 50p
+tran 25p 120n 0 25p
 wrdata lock_loop.txt v(vdda) v(vctrl) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.xpfd.upq) v(xdll.xpfd.dnq) v(xdll.hold) v(locked)
 wrdata lock_phases.txt v(bph0p) v(bph0n) v(bph1p) v(bph1n) v(bph2p) v(bph2n) v(bph3p) v(bph3n) v(bph4p) v(bph4n) v(bph5p) v(bph5n) v(bph6p) v(bph6n) v(bph7p) v(bph7n) v(bph8p) v(bph8n) v(bph9p) v(bph9n) v(bph10p) v(bph10n) v(bph11p) v(bph11n) v(bph12p) v(bph12n) v(bph13p) v(bph13n) v(bph14p) v(bph14n) v(bph15p) v(bph15n)
 echo line waveforms written

@@ -51,8 +51,8 @@ set num_threads=1
 * The run ends as a reference edge begins (1 ns + 112 periods), where the whole
 * macro takes over in the convert bench, late enough for a 400 ns lock with its
 * settled periods after it. The convert bench adds the step window around each
-* reference edge; elsewhere the step is capped at the 50 ps print step.
-tran 50p 449n 0 50p
+* reference edge; elsewhere the step is capped at the 25 ps print step.
+tran 25p 449n 0 25p
 wrdata lock_loop.txt v(vdda) v(vctrl) v(xdll.ph16p) v(bph16p) v(bph16n) v(xdll.xpfd.upq) v(xdll.xpfd.dnq) v(xdll.hold) v(locked)
 wrdata lock_phases.txt v(bph0p) v(bph0n) v(bph1p) v(bph1n) v(bph2p) v(bph2n) v(bph3p) v(bph3n) v(bph4p) v(bph4n) v(bph5p) v(bph5n) v(bph6p) v(bph6n) v(bph7p) v(bph7n) v(bph8p) v(bph8n) v(bph9p) v(bph9n) v(bph10p) v(bph10n) v(bph11p) v(bph11n) v(bph12p) v(bph12n) v(bph13p) v(bph13n) v(bph14p) v(bph14n) v(bph15p) v(bph15n)
 echo lock waveforms written

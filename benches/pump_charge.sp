@@ -86,12 +86,12 @@ set num_threads=1
 * The pump's net charge over four periods is the move of vctrl's mean over a
 * period, from the first period that the PFD compares to the fifth.
 * A mean rather than a sample, because every element's edge kicks vctrl. Each
-* offset runs once under the loops' control (50 ps cap, the windows' corners) and
+* offset runs once under the loops' control (25 ps cap, the windows' corners) and
 * once at a 2 ps cap.
 foreach offset -20 -12 -6 -2 0 2 6 12 20
   alterparam offset_ps = $offset
   reset
-  tran 50p 33n 0 50p
+  tran 25p 33n 0 25p
   meas tran control_before avg v(vctrl) from=13n to=17n
   meas tran control_after avg v(vctrl) from=29n to=33n
   let control = control_after - control_before

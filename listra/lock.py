@@ -168,18 +168,31 @@ def line_inl(entries):
     return np.cumsum(widths - np.mean(widths))
 
 
+# A run started near lock is read only once its loop has settled: the mean phase
+# error of its last eight periods and of the eight periods that end four periods
+# earlier lie within MISMATCH_SETTLE of each other.
+MISMATCH_SETTLE = 1e-12
+MISMATCH_SETTLE_SHIFT = 4
+
+
 def measure_mismatch(t, loop, phases):
     rises = phase_rises(t, {**phases, "bph16p": loop["bph16p"], "bph16n": loop["bph16n"]})
     entries = periods(rises, t[-1])
-    if len(entries) < AVERAGED_PERIODS:
+    if len(entries) < AVERAGED_PERIODS + MISMATCH_SETTLE_SHIFT:
         raise WaveError(f"only {len(entries)} whole periods")
+    errors = np.array([arrivals[-1] - next_ph0 for arrivals, next_ph0 in entries])
     last = entries[-AVERAGED_PERIODS:]
+    settled = float(np.mean(errors[-AVERAGED_PERIODS:]))
+    earlier = float(np.mean(errors[-AVERAGED_PERIODS - MISMATCH_SETTLE_SHIFT:-MISMATCH_SETTLE_SHIFT]))
+    if abs(settled - earlier) > MISMATCH_SETTLE:
+        raise WaveError(f"the phase error has not settled: its mean over the last {AVERAGED_PERIODS} periods is "
+                        f"{settled * 1e12:.2f} ps, {MISMATCH_SETTLE_SHIFT} periods earlier {earlier * 1e12:.2f} ps")
     _, inl = slot_errors(last)
-    errors = [arrivals[-1] - next_ph0 for arrivals, next_ph0 in last]
     return {
         "slot_inl_ps": float(np.max(np.abs(inl))) * 1e12,
         "line_inl_ps": float(np.max(np.abs(line_inl(last)))) * 1e12,
-        "phase_error_ps": float(np.mean(errors)) * 1e12,
+        "phase_error_ps": settled * 1e12,
+        "settle_move_ps": (settled - earlier) * 1e12,
     }
 
 

@@ -18,11 +18,11 @@ class StepError(ValueError):
 # stages just after the reference source's edge (corners every REFERENCE_GAP
 # fine steps), and the PFD's inputs, its flip-flops, reset, switch drivers and
 # the pump's switches around the buffered ph0 edge (corners every fine step).
-COARSE_PS = 50
+COARSE_PS = 25
 FINE_PS = 10
 REFERENCE_WINDOW_PS = (0, 280)
 REFERENCE_GAP = 2
-WINDOW_PS = (-200, 500)
+WINDOW_PS = (-100, 450)
 
 # Reference edge to buffered ph0 at each corner's lock point (development deck,
 # schematic). A corner that is not listed takes the nearest one by process and

@@ -153,7 +153,8 @@ def test_mismatch_reports_inl_and_phase_error(tmp_path):
     offsets = np.zeros(16)
     offsets[0] = 16e-12
     found = figures(Run(slot_offsets=offsets, settled=-9e-12).write(tmp_path), "--mismatch")
-    assert list(found) == ["slot_inl_ps", "line_inl_ps", "phase_error_ps"]
+    assert list(found) == ["slot_inl_ps", "line_inl_ps", "phase_error_ps", "settle_move_ps"]
+    assert found["settle_move_ps"] == pytest.approx(0.0, abs=0.1)
     assert found["slot_inl_ps"] == pytest.approx(16.0, abs=0.3)
     assert found["phase_error_ps"] == pytest.approx(-9.0, abs=0.2)
     # the line's own slots: slot 0 is 16 ps long, slot 15 takes the 9 ps early
@@ -186,6 +187,23 @@ def test_unsettled_end_fails(tmp_path):
     # a 40 ps kick three periods before the end lies inside the averaged periods
     Run(late_kick=3).write(tmp_path)
     assert lock.main([str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("kick", [2, 10])
+def test_mismatch_run_still_moving_fails(tmp_path, kick):
+    # a 40 ps kick in one period moves the mean of eight periods by 5 ps: two periods
+    # before the end it lies in the last eight periods only, ten periods before in
+    # the eight that end four periods earlier only
+    Run(late_kick=kick).write(tmp_path)
+    with pytest.raises(lock.WaveError, match="not settled"):
+        figures(tmp_path, "--mismatch")
+
+
+def test_mismatch_run_settled_before_both_windows_passes(tmp_path):
+    # the kick lies before both windows
+    found = figures(Run(late_kick=14).write(tmp_path), "--mismatch")
+    assert found["settle_move_ps"] == pytest.approx(0.0, abs=0.1)
+    assert found["phase_error_ps"] == pytest.approx(7.0, abs=0.2)
 
 
 def test_short_run_fails(tmp_path):

@@ -33,8 +33,10 @@ def test_window_corners_stop_before_the_run_ends():
 
 
 def test_windows_must_not_overlap():
+    # the PFD's window would begin at 250 ps, inside the reference's (to 280 ps)
     with pytest.raises(step.StepError):
-        step.window_offsets(400)
+        step.window_offsets(350, window_ps=(-100, 450))
+    assert step.window_offsets(400, window_ps=(-100, 450))[15] == pytest.approx(300)
 
 
 def test_window_source_is_a_pwl_of_its_corners():
