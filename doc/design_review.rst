@@ -396,10 +396,12 @@ runs.
        the charge of some 30 ps of phase error, and the loop can settle
        anywhere in a band about 35 ps wide. The lock bench's phase error moved
        by 4 to 7 ps under a 10 ps cap.
-     - Every loop run takes a 50 ps cap with PWL corners around each
+     - Every loop run takes a 25 ps cap with PWL corners around each
        reference edge: every 20 ps over the reference buffer's squaring stages
-       and every 10 ps from 200 ps before to 500 ps after the buffered ph0
-       edge (doc/notes/step_control.md).
+       and every 10 ps from 100 ps before to 450 ps after the buffered ph0
+       edge (doc/notes/step_control.md). Until 9a8f962 the cap was 50 ps and
+       the PFD window ran from -200 to 500 ps; under that cap the slot DNL at
+       ff_cold moved by 2.09 ps when the fine step halved.
      - ``pump_step_convergence`` at ff_cold and ff_hot (``pump_charge``);
        ``make convergence`` and doc/convergence.rst at tt and ff_cold, where
        the slot DNL at ff_cold moves by 2.09 ps against 2 ps (pending,

@@ -102,8 +102,8 @@ def table(runs=RUNS, output=OUTPUT):
         f"corners every {STEPS[0] * step.REFERENCE_GAP:g} ps",
         f"over the first {step.REFERENCE_WINDOW_PS[1]} ps after each reference edge and every {STEPS[0]:g} ps from "
         f"{step.WINDOW_PS[0]} to {step.WINDOW_PS[1]} ps around",
-        f"each buffered ph0 edge), and with both gaps halved. A figure is converged where the two lie within the "
-        "limit beside it.",
+        f"each buffered ph0 edge), and with both gaps halved; the {step.COARSE_PS} ps cap is the same in both "
+        "runs. A figure is converged where the two lie within the limit beside it.",
         "",
     ]
     verdict = True

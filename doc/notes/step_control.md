@@ -1,11 +1,13 @@
 # Step control of the loop runs
 
-Every run that closes the loop (convert's two runs, line_mismatch and make sequences) caps ngspice's step at 50 ps and holds it finer in two windows around each reference edge, with the corners of a PWL source on a node of its own (listra/step.py). Each corner is a breakpoint. ngspice lands on it exactly and restarts from a tenth of the smaller of its last step and the gap to the next corner, so with corners every 10 ps the step inside the window stays between about 0.4 and 5 ps.
+Every run that closes the loop (convert's two runs, line_mismatch and make sequences) caps ngspice's step at 25 ps and holds it finer in two windows around each reference edge, with the corners of a PWL source on a node of its own (listra/step.py). Each corner is a breakpoint. ngspice lands on it exactly and restarts from a tenth of the smaller of its last step and the gap to the next corner, so with corners every 10 ps the step inside the window stays between about 0.4 and 5 ps.
 
 | Window | From | To | Corners every |
 |---|---|---|---|
 | reference | the reference source's edge | 280 ps after it | 20 ps |
-| PFD | 200 ps before the buffered ph0 edge | 500 ps after it | 10 ps |
+| PFD | 100 ps before the buffered ph0 edge | 450 ps after it | 10 ps |
+
+Until commit 9a8f962 the cap was 50 ps and the PFD window ran from 200 ps before to 500 ps after the buffered ph0 edge; the last two sections say why both changed.
 
 The buffered ph0 edge comes 500 to 630 ps after the reference edge, depending on the corner (REFERENCE_DELAY_PS in listra/step.py, from development runs of the DLL near lock, schematic). The convert and sequences benches write the corners out in Python. Plain decks include benches/step_window.spice, which listra/step.py generates, and set reference_at and ph0_at. After each loop run the bench checks that every edge of upq and dnq in the settled periods lies inside the PFD window, and fails if one does not.
 
@@ -50,11 +52,11 @@ Development copies of the pump charge bench with narrower windows (schematic, ru
 | -200 to 400 ps | 0 to 280 ps | 0.29 ps | not run | 3520 |
 | -100 to 400 ps | 0 to 200 ps | 0.41 ps | 2.22 ps | 3057 |
 
-A window that starts at the buffered ph0 edge misses the row by far, so the 100 ps before it, where the phase buffers switch, must stay fine, and the last line, a fifth fewer points, misses at ff_hot. The second line meets the row at both corners with 13% fewer points and less margin (0.72 ps against 1 ps). That is too small a saving for the budget (doc/cpu_time.rst), and the control is not changed.
+A window that starts at the buffered ph0 edge misses the row by far, so the 100 ps before it, where the phase buffers switch, must stay fine, and the last line, a fifth fewer points, misses at ff_hot. The second line meets the row at both corners with 13% fewer points and less margin (0.72 ps against 1 ps).
 
 ## The coarse cap and the slot DNL
 
-The slot DNL at ff_cold moved by 2.09 ps between the fine step and half of it (doc/convergence.rst), in the slot ph2 to ph3, whose edges fall between the windows under the 50 ps cap. The first run alone at ff_cold with the cap at 25 ps (lock.sp's tran line, development copy, schematic) gave the last two lines; the first two are convert's first run in doc/convergence.rst:
+The slot DNL at ff_cold moved by 2.09 ps between the fine step and half of it under the 50 ps cap (make convergence at 60c002b), in the slot ph2 to ph3, whose edges fall between the windows. The first run alone at ff_cold with the cap at 25 ps (lock.sp's tran line, development copy, schematic) gave the last two lines; the first two are convert's first run in that table:
 
 | Cap | Fine step | Static phase error | Slot DNL | Slot INL | Lock time |
 |---|---|---|---|---|---|
@@ -63,4 +65,26 @@ The slot DNL at ff_cold moved by 2.09 ps between the fine step and half of it (d
 | 25 ps | 10 ps | +2.98 ps | 4.74 ps | 6.01 ps | 104.5 ns |
 | 25 ps | 5 ps | +3.04 ps | 4.75 ps | 6.00 ps | 104.5 ns |
 
-At 25 ps the DNL moves by 0.01 ps when the fine step halves, which points at the 50 ps cap as the cause of the move. Only the first run at ff_cold was run at 25 ps; the whole macro and tt were not. The run took 29.5 minutes against 27.5 at 50 ps in the CI, each beside seven other simulations. The cap is not changed yet: it would apply to every loop run, and the convergence table and CI must be run again under it.
+At 25 ps the DNL moves by 0.01 ps when the fine step halves, which points at the 50 ps cap as the cause of the move. The slot's edges are read by interpolating between time points, and on a 50 ps step that reading depends on where the points fall.
+
+## The present control: 25 ps cap, PFD window from -100 to 450 ps
+
+A 25 ps cap alone adds time points, so the cap and the narrower PFD window were tried together. Each line below is the pump charge bench's control run alone (its nine offsets, without its 2 ps reference run), on development copies of the CI's decks of 823612c, compared with the 2 ps values that the CI of 823612c printed for the same offsets (schematic; six or seven runs at a time on eight cores, so the CPU times compare only roughly):
+
+| Variant | Cap | Reference window, corners every | PFD window, corners every | Gap to the 2 ps step, ff_cold | ff_hot | Points a run, ff_cold | CPU s, ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| A (the control until 9a8f962) | 50 ps | 0 to 280 ps, 20 ps | -200 to 500 ps, 10 ps | 0.32 ps | 0.36 ps | 3877 | 185 | 196 |
+| B | 25 ps | 0 to 280 ps, 40 ps | -100 to 450 ps, 20 ps | 1.97 ps | 0.98 ps | 2613 | 164 | 136 |
+| C | 25 ps | 0 to 280 ps, 20 ps | -100 to 450 ps, 20 ps | 1.09 ps | 0.89 ps | 2843 | 159 | 149 |
+| D | 50 ps | 0 to 280 ps, 40 ps | -100 to 450 ps, 20 ps | 1.85 ps | 1.06 ps | 2120 | 134 | 143 |
+| E | 25 ps | 0 to 280 ps, 20 ps | -100 to 0 and 350 to 450 ps at 20 ps, 0 to 350 ps at 10 ps | 0.31 ps | 0.51 ps | 3495 | 189 | 186 |
+| F | 25 ps | 0 to 280 ps, 40 ps | -100 to 450 ps, 15 ps | 2.80 ps | 0.59 ps | 2928 | 172 | 169 |
+| G (chosen) | 25 ps | 0 to 280 ps, 20 ps | -100 to 450 ps, 10 ps | 0.30 ps | 0.53 ps | 3848 | 164 | 161 |
+| H | 50 ps | 0 to 280 ps, 20 ps | -100 to 450 ps, 10 ps | 0.28 ps | 0.65 ps | 3364 | 151 | 147 |
+| I | 25 ps | 0 to 280 ps, 20 ps | -200 to 500 ps, 10 ps | 0.30 ps | 0.37 ps | 4342 | 176 | 170 |
+
+Corners every 20 ps in the PFD window miss the row's 1 ps (B, C, D), and so do corners every 15 ps at ff_cold (F). With corners every 10 ps, the narrower window and the 25 ps cap (G) take as many points as the old control and meet the row at both corners; H would be cheaper but keeps the cap that moved the DNL. The CPU time of a run hardly follows its points: a corner's short steps need few Newton iterations, so the windows cost less than their share of the points, and coarser windows save at most a quarter of a run.
+
+In the CI of 823612c the PFD's flip-flop outputs upq and dnq switched, in the last eight periods of convert's first run, from 166 to 248 ps after the buffered ph0 edge at ff_cold, 169 to 259 at ff_hot, 213 to 319 at tt, 263 to 400 at ss_hot and 285 to 416 at ss_cold. Every one lies inside the new window, which each loop bench checks. At ss_cold, though, the pump's switches, which follow upq and dnq, may still be switching after 450 ps, where the step is held only by the 25 ps cap (their timing there was not read). Under the old control the same held after 500 ps on the 50 ps cap. The convergence table is taken at tt and ff_cold, where the pulses are shortest; the ss corners are not in it.
+
+The convergence table under this control is doc/convergence.rst (make convergence), and the CPU time of each bench in CI is in doc/cpu_time.rst.
