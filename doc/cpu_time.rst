@@ -2,20 +2,20 @@ CPU time of the benches
 =======================
 
 Every simulation runs on one thread. The times below are the wall times of the
-runs of the ``.ci/run`` of commit 823612c on a clean clone (the circuits and
-benches of this tree), taken from each run folder's first and last files; the
-convert bench's split between its two runs is taken at the lock run's state file.
-``make signoff`` ran seven simulations at a time on a machine of eight cores
-(AMD EPYC, 23 GB), with nothing else running.
+runs of the ``.ci/run`` of commit 31ac61d on a clean clone (the circuits and
+benches of this tree, under the loops' step control of 9a8f962: 25 ps cap, PFD
+window from -100 to 450 ps), taken from each run folder's first and last files;
+the convert bench's split between its two runs is taken at the lock run's state
+file. ``make signoff`` ran seven simulations at a time on a machine of eight
+cores (AMD EPYC, 23 GB). For its first three minutes the last two runs of
+``make convergence`` were still running beside it; nothing else ran.
 
-The whole ``.ci/run`` took 85.7 minutes, with 581.2 CPU minutes of user time
-and 2.9 of system time (``time`` of the run). Its verdicts were SIGNOFF OPEN for
+The whole ``.ci/run`` took 84.0 minutes, with 486.6 CPU minutes of user time
+and 2.2 of system time (``time`` of the run). Its verdicts were SIGNOFF OPEN for
 listra, every failing row on the pending list, and SIGNOFF PASS for
-listra_delay_line. The ``.ci/run`` of commit 58b2233, with the same circuits
-and benches and the same figures, took 101.0 minutes and 677.5 CPU minutes on
-the same machine with one development simulation beside it, and the merge
-check's CI of that commit reported 2601 seconds (43.4 minutes) on its own
-machine, whose per-run times were not read.
+listra_delay_line. The ``.ci/run`` of commit 823612c, under the control before
+(50 ps cap, PFD window from -200 to 500 ps), took 85.7 minutes and 581.2 CPU
+minutes on the same machine with nothing beside it.
 
 .. list-table::
    :header-rows: 1
@@ -27,49 +27,49 @@ machine, whose per-run times were not read.
      - Minutes in all
    * - convert, first run
      - the DLL from power-up with the macro's loads, 449 ns, under the step control
-     - 22.9 (ss_hot) to 26.7 (ss_cold), 24.8 at tt
+     - 18.6 (ss_hot) to 20.0 (ff_cold), 19.8 at tt
      - 5
-     - 123.8
+     - 97.4
    * - convert, second run
      - 240.5 ns of the whole macro from the first run's state, under the step
        control, then the logic's power
-     - 49.2 (ss_hot) to 53.6 (ff_cold), 51.1 at tt
+     - 42.0 (ss_hot) to 45.2 (ff_cold), 43.2 at tt
      - 5
-     - 256.8
+     - 216.7
    * - line_mismatch
      - 120 ns of the DLL with the macro's loads, from near lock, under the step control
-     - 6.1 to 8.0
+     - 5.1 to 6.5
      - 16
-     - 109.9
+     - 90.3
    * - pump_charge
      - the PFD and pump at nine phase offsets, under the step control and at a 2 ps cap
-     - 12.3 (ff_hot), 13.1 (ff_cold)
+     - 10.2 (ff_hot), 10.7 (ff_cold)
      - 2
-     - 25.4
+     - 20.9
    * - pfd_release
      - 80 releases of the PFD's start state, from the corner's shortest line
-     - 2.9 to 4.3
+     - 3.1 to 3.8
      - 5
-     - 17.6
+     - 16.7
    * - lock_detect
      - the line at four forced control voltages with the detector
-     - 1.8 to 3.5
+     - 1.5 to 3.3
      - 5
-     - 12.0
+     - 10.6
    * - latch
      - two banks over 24 clocks, and the offset ramp
-     - 1.7 to 2.0
+     - 1.6 to 1.8
      - 5
-     - 8.8
+     - 8.3
    * - flow
      - the stock OpenROAD flow on two threads
-     - 10.2
+     - 9.2
      - 1
-     - 10.2
+     - 9.2
    * - cosim, edge, cp_buffer, cp_ratio, logic, the planted faults
      - short transients, one AC run, a DC sweep, Icarus testbenches
-     - under 1.0 (the faults 2.7 in all)
-     - 24
+     - under 1.0 (the faults 3.0 in all)
+     - 19
      - 7.2
 
 Against the plan's budget
@@ -77,36 +77,60 @@ Against the plan's budget
 
 The plan allows 15 CPU minutes a corner for convert, 5 of them for its lock run,
 2 for a mismatch sample and 200 for the whole CI, and the CI must finish within
-60 minutes on eight cores. On this run convert took 72.1 to 79.4 minutes a
-corner, its lock run 22.9 to 26.7, a mismatch sample 6.1 to 8.0, the CI 581.2
-CPU minutes and 85.7 minutes of wall time: every one of them is over
-(signoff/pending, cpu_budget). The five convert runs alone set the wall time,
-since each lasts 72 to 79 minutes. On a machine of two cores this CI would take
+60 minutes on eight cores. On this run convert took 60.6 to 65.1 minutes a
+corner, its lock run 18.6 to 20.0, a mismatch sample 5.1 to 6.5, the CI 486.6
+CPU minutes and 84.0 minutes of wall time: every one of them is over
+(signoff/pending, cpu_budget). On a machine of two cores this CI would take
 several hours.
 
-Against the CI of 15f4983 (the 50 ps cap everywhere, a lock bench of its own, 320
-CPU minutes in 56.9 minutes at eight at a time) the lock deck now runs once a
-corner, which removed the lock bench's 33 minutes, but every loop run costs two
-to three times as much:
+Against the CI of 823612c the CI took about 95 CPU minutes less: convert 60.6
+to 65.1 minutes a corner against 72.1 to 79.4 (its first run 18.6 to 20.0
+against 22.9 to 26.7, the whole macro 42.0 to 45.2 against 49.2 to 53.6), and a
+mismatch sample 5.1 to 6.5 against 6.1 to 8.0. The wall time hardly moved,
+because the five convert runs hold five of the seven slots for about an hour
+while the 16 mismatch samples, the pump charge bench and the rest, some 170
+minutes of runs, share the other two.
 
-* The step control holds the step fine around each reference edge with the
-  corners of a PWL source. ngspice lands on each corner and restarts from a tenth
-  of the gap to the next one, so each corner costs four or five time points. In
-  the last eight periods of the tt lock run a period took 457 time points: 310
-  in the PFD's window of 700 ps (a mean step of 2.3 ps), 69 in the reference
-  window of 280 ps, and 78 in the remaining 3 ns. A plain 10 ps cap takes about
-  as many points and is not converged (doc/notes/step_control.md).
-* The lock run lasts 449 ns rather than 321 ns, so that a lock time of up to
-  400 ns would be seen with its settled periods.
-* The runs slow each other. The first run at tt took 24.8 minutes here; the
-  same deck with the PFD window alone, about a sixth fewer time points, took
-  13.0 CPU minutes run alone on the machine. Five whole-macro runs hold 3.7 GB
-  each, and with seven simulations at a time each one runs at roughly 60% of
-  its speed alone.
+Where a whole-macro run spends its time
+---------------------------------------
 
-What sets the whole macro's run is unchanged: its 240 ns hold four pairs of 54 ns
-in all, each followed by the logic's 7 to 8 periods from stop to done, and every
-time point evaluates the 3100 transistors of the 136 latches.
+A 20 ns slice of the whole macro at tt (convert.sp from the CI of 823612c with
+its tran line shortened, under the control of that commit: 50 ps cap and the
+PFD window from -200 to 500 ps), run alone on this machine with the start-up
+file that ``signoff`` writes (``ngbehavior=hsa``, ``ng_nomodcheck``), with
+ngspice's ``rusage all``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Figure
+   * - transistors in the macro
+     - 4494, of which 3224 in the 136 latches of the eight banks
+   * - netlist parsing and subcircuit expansion
+     - 26 s, once a run
+   * - time points
+     - 2354 in 20 ns, 471 a reference period
+   * - Newton iterations
+     - 8149, 3.5 a time point
+   * - transient analysis
+     - 175 s: device evaluation 127 s (72%), factorisation 18 s, solution 5 s
+   * - whole run of 240.5 ns, scaled
+     - about 35 minutes alone; 51.1 at tt in the CI of 823612c
+
+So the cost is the transistors' model evaluation, about 16 ms an iteration,
+times the iterations, and neither the matrix nor the logic's cosimulation
+(digital.cm and Icarus took under 0.3% of the samples of ``perf``). The same
+slice without the start-up file's ``ngbehavior=hsa`` spent 464 s in
+subcircuit expansion alone, because each SKY130 transistor is a subcircuit
+holding 48 model bins. The logs of convert's own ngspice runs in CI name the
+same compatibility modes (hs a).
+
+The machine's eight cores share one 8 MiB L3 cache, and a run of the whole
+macro holds about 3.4 GB. The 20 ns slice ran at 175 s of transient alone,
+which scales to about 35 minutes for the 240.5 ns run, against 49 to 54 minutes
+in the CI: at seven at a time each run goes at roughly 60 to 70% of its speed
+alone, and user time grows with it.
 
 Tried for this budget
 ---------------------
@@ -120,11 +144,16 @@ Tried for this budget
   bench's gap was 1.4 ps at ff_cold against its row's 1 ps
   (doc/notes/step_control.md).
 * Seven simulations at a time rather than eight (``make signoff``).
-* Narrower windows on the pump charge bench: -100 to 450 ps around the
-  buffered ph0 edge meets its row at ff_cold and ff_hot with 13% fewer time
-  points, and -100 to 400 ps with a shorter reference window saves a fifth but
-  misses at ff_hot (doc/notes/step_control.md). Neither is adopted.
+* Narrower and coarser windows on the pump charge bench (doc/notes/step_control.md):
+  -100 to 400 ps with a shorter reference window saves a fifth of the points
+  but misses the row at ff_hot, and corners every 15 or 20 ps in the PFD window
+  save at most a quarter of a run's CPU time but miss the row.
+* The 25 ps cap with the PFD window from -100 to 450 ps (9a8f962), adopted:
+  as many points as the control before, the slot DNL converged, and about 95
+  CPU minutes less in CI than the CI of 823612c.
 
-What is left is the whole macro's length: a shorter time from stop to done in
-the logic, which its timing at the slow corner bounds, or fewer than four pairs
-in one run, which the rows of the specification fix.
+What is left is the whole macro's length, and the packing. The 240 ns hold the
+specification's four pairs, each followed by the logic's 7 to 8 periods from
+stop to done, which its timing at the slow corner bounds; and the 16 mismatch
+samples with the other benches wait on two slots while the convert runs hold
+the other five.

@@ -404,8 +404,8 @@ runs.
        ff_cold moved by 2.09 ps when the fine step halved.
      - ``pump_step_convergence`` at ff_cold and ff_hot (``pump_charge``);
        ``make convergence`` and doc/convergence.rst at tt and ff_cold, where
-       the slot DNL at ff_cold moves by 2.09 ps against 2 ps (pending,
-       ``loop_convergence``); ``make ramp`` at tt.
+       every figure moves by at most 0.11 ps when the fine step halves (commit
+       9a8f962, schematic); ``make ramp`` at tt (doc/notes/slow_ramp.md).
    * - C2
      - high
      - locked is the detector's phase pattern, which passes lines from about

@@ -44,59 +44,59 @@ where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the n
 
 ## Results
 
-All figures come from the `.ci/run` of commit 58b2233 on a clean clone (`signoff run` on each configuration in signoff/), whose circuits and benches are this tree's, except where a row names another run; the `.ci/run` of commit 823612c gave the same figures. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
+All figures come from the `.ci/run` of commit 31ac61d on a clean clone (`signoff run` on each configuration in signoff/), whose circuits and benches are this tree's, except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
 
-Every run that closes the loop (convert's two runs, line_mismatch, make sequences) caps ngspice's step at 50 ps and holds it finer around each reference edge, where the reference buffer switches and the PFD and pump act (doc/notes/step_control.md). On the pump charge bench (PFD and pump, phase errors of -20 to +20 ps, schematic) that control's charge a period lies within 0.29 ps of phase at ff_cold and 0.45 ps at ff_hot of a 2 ps step's, against the row's 1 ps. make convergence (doc/convergence.rst, commit 60c002b, schematic) runs convert at tt and ff_cold under the control and with its fine step halved: every DLL and whole-macro figure agrees within its limit except the slot DNL at ff_cold, which moves by 2.09 ps against 2 ps (signoff/pending, loop_convergence).
+Every run that closes the loop (convert's two runs, line_mismatch, make sequences) caps ngspice's step at 25 ps and holds it finer around each reference edge, where the reference buffer switches and the PFD and pump act (doc/notes/step_control.md). On the pump charge bench (PFD and pump, phase errors of -20 to +20 ps, schematic) that control's charge a period lies within 0.31 ps of phase at ff_cold and 0.61 ps at ff_hot of a 2 ps step's, against the row's 1 ps. make convergence (doc/convergence.rst, commit 9a8f962, schematic) runs convert at tt and ff_cold under the control and with its fine step halved: every DLL and whole-macro figure moves by at most 0.11 ps, against limits of 1 ps, 2 ps for DNL and INL, and a period for lock times.
 
 The whole macro converts the four test pairs at every corner, with every analog block as transistors and the logic in Icarus through d_cosim (convert bench, schematic). Its first run locks the DLL from power-up with the macro's loads; the whole macro then starts from that state (doc/notes/convert.md):
 
 | Corner | 4.1 ns | 9.7 ns | 15.3 ns | 24.9 ns | Largest error | Less the corner's mean | Phase error while converting | Power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | +8.0 ps | 3.27 mW |
-| ss_cold | 66 | 155 | 244 | 399 | 50.0 ps | 50.0 ps | +9.9 ps | 2.84 mW |
-| ss_hot | 65 | 155 | 244 | 398 | 50.0 ps | 18.8 ps | +7.3 ps | 2.93 mW |
-| ff_cold | 66 | 155 | 245 | 399 | 37.5 ps | 28.1 ps | +9.4 ps | 3.74 mW |
-| ff_hot | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | +8.5 ps | 4.01 mW |
+| tt | 66 | 155 | 245 | 398 | 25.0 ps | 25.0 ps | +7.7 ps | 3.27 mW |
+| ss_cold | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | +9.8 ps | 2.84 mW |
+| ss_hot | 65 | 155 | 245 | 398 | 37.5 ps | 28.1 ps | +6.8 ps | 2.92 mW |
+| ff_cold | 66 | 156 | 245 | 399 | 50.0 ps | 18.8 ps | +9.6 ps | 3.74 mW |
+| ff_hot | 66 | 155 | 244 | 398 | 50.0 ps | 40.6 ps | +8.4 ps | 4.00 mW |
 
-Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.96 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row.
+Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.95 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row.
 
-The same runs time the stagger chains and the phases while a conversion is open. Both rows are unmet:
+The same runs time the stagger chains and the phases while a conversion is open. The first row is met at tt alone, the second nowhere:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Largest stagger step less a quarter slot, eight edges on live phases | 6.25 ps | 14.29 ps | 13.30 ps | 7.16 ps | 16.63 ps | 10.35 ps |
-| Largest move of a phase against the reference while the start's banks have fired | 3 ps | 25.96 ps | 30.81 ps | 33.25 ps | 16.18 ps | 22.53 ps |
+| Largest stagger step less a quarter slot, eight edges on live phases | 6.25 ps | 6.23 ps | 7.34 ps | 6.91 ps | 12.80 ps | 6.50 ps |
+| Largest move of a phase against the reference while the start's banks have fired | 3 ps | 26.00 ps | 30.91 ps | 34.47 ps | 17.90 ps | 22.76 ps |
 
-The second is set by a transient about 2 ns after each start, when the fired latches return to precharge (doc/notes/listra_latch.md); the figures are the first pair's. From the second pair on, the phases move by 2.3 to 16.7 ps.
+The second is set by a transient about 2 ns after each start, when the fired latches return to precharge (doc/notes/listra_latch.md); the figures are the first pair's.
 
 The locked phase error at the end of the first run and of the whole macro before its first start, each a mean over eight periods (convert bench, schematic), must agree within 5 ps:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| first run | +4.31 ps | +6.70 ps | +5.11 ps | +3.13 ps | +3.09 ps |
-| whole macro | +4.24 ps | +6.67 ps | +5.74 ps | +3.01 ps | +3.09 ps |
-| difference | -0.07 ps | -0.02 ps | +0.63 ps | -0.12 ps | +0.01 ps |
+| first run | +4.39 ps | +6.85 ps | +5.08 ps | +2.95 ps | +3.02 ps |
+| whole macro | +4.40 ps | +6.97 ps | +5.43 ps | +2.99 ps | +3.26 ps |
+| difference | +0.02 ps | +0.12 ps | +0.35 ps | +0.03 ps | +0.24 ps |
 
 The DLL from power-up, with the macro's loads: catches, stagger chains, the banks' input side and the supply through 0.5 ohm (convert bench, first run of 449 ns, schematic):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Start-up | 50 ns | 6.62 ns | 14.26 ns | 9.00 ns | 4.71 ns | 7.79 ns |
-| Lock time | 400 ns | 152.6 ns | 208.6 ns | 252.6 ns | 104.5 ns | 124.5 ns |
+| Start-up | 50 ns | 6.62 ns | 14.23 ns | 9.00 ns | 4.71 ns | 7.79 ns |
+| Lock time | 400 ns | 152.6 ns | 208.6 ns | 248.6 ns | 104.5 ns | 124.5 ns |
 | Locked periods | 0.9 to 1.1 | 1.001 | 1.002 | 1.001 | 1.001 | 1.001 |
-| Static phase error | +-20 ps | +4.50 ps | +6.68 ps | +5.11 ps | +2.92 ps | +3.10 ps |
-| Slot DNL | 30 ps | 4.82 ps | 8.48 ps | 6.71 ps | 5.07 ps | 5.15 ps |
-| Slot INL | 30 ps | 6.06 ps | 9.10 ps | 6.71 ps | 6.48 ps | 6.50 ps |
+| Static phase error | +-20 ps | +4.38 ps | +6.75 ps | +5.09 ps | +2.97 ps | +3.03 ps |
+| Slot DNL | 30 ps | 4.41 ps | 5.94 ps | 4.66 ps | 4.25 ps | 3.44 ps |
+| Slot INL | 30 ps | 4.41 ps | 5.94 ps | 4.66 ps | 5.18 ps | 3.63 ps |
 | up/dn overlap at the PFD's flip-flops | 150 ps | 99.7 ps | 122.0 ps | 135.3 ps | 73.7 ps | 87.0 ps |
-| locked after the lock time | 0 to 50 periods | 15.1 | 13.2 | 3.2 | 18.1 | 18.1 |
+| locked after the lock time | 0 to 50 periods | 15.1 | 13.2 | 4.2 | 18.1 | 18.1 |
 | locked falling once risen | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Slot INL's stretch goal of 15 ps is met at every corner. With the supply rising over 2 us instead of 10 ns (make ramp at tt, commit 60c002b, schematic, doc/notes/slow_ramp.md) the loop settles at +4.48 ps against +4.50 ps, with slot DNL and INL of 4.81 and 6.06 ps, and locked rises at a vdda of 1.61 V.
+Slot INL's stretch goal of 15 ps is met at every corner. With the supply rising over 2 us instead of 10 ns (make ramp at tt, commit 9a8f962, schematic, doc/notes/slow_ramp.md) the loop settles at +4.39 ps against +4.38 ps, with slot DNL and INL of 4.41 ps, and locked rises at a vdda of 1.61 V.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Slot INL over 16 mismatch samples | 40 ps | 14.27 to 43.55 ps, two samples above 40 ps (unmet); the line's own INL is 14.74 to 39.84 ps, and each sample's static phase error -13.35 to +31.67 ps | tt | line_mismatch |
-| Pump charge under the step control against a 2 ps step | 1 ps | 0.29 ps (ff_cold), 0.45 ps (ff_hot) | ff | pump_charge |
+| Slot INL over 16 mismatch samples | 40 ps | 13.86 to 41.54 ps, one sample above 40 ps (unmet); the line's own INL is 16.75 to 37.68 ps, and each sample's static phase error -13.09 to +31.75 ps | tt | line_mismatch |
+| Pump charge under the step control against a 2 ps step | 1 ps | 0.31 ps (ff_cold), 0.61 ps (ff_hot) | ff | pump_charge |
 | Harmonic-lock detector at one, two and three periods and a short line | right | right | all | lock_detect |
 | Pump buffer phase margin | 60 deg | 78.8 deg (ff_hot) to 93.7 deg (ss_cold) | all | cp_buffer |
 | Smallest rise of up/dn from one trim code to the next | 1% | 2.45% | tt | cp_ratio |
@@ -121,7 +121,7 @@ The drawn delay line (signoff/listra_delay_line.toml, extracted layout, doc/note
 
 The DLL's rows above still run on the schematic line. On the extracted line, before the pump rework and under the 50 ps cap, the DLL locked at tt with a phase error of +16.4 ps, and at ss_cold it had not settled by the end of the lock run (signoff/pending, extracted_line).
 
-The CI's CPU and wall time, bench by bench, is in doc/cpu_time.rst: 581.2 CPU minutes in 85.7 minutes on eight cores for the `.ci/run` of commit 823612c, over the plan's 200 and 60 (signoff/pending, cpu_budget).
+The CI's CPU and wall time, bench by bench, is in doc/cpu_time.rst: 486.6 CPU minutes in 84.0 minutes on eight cores for the `.ci/run` of commit 31ac61d, over the plan's 200 and 60 (signoff/pending, cpu_budget).
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their best figure and reason in signoff/pending, which CI prints. Figures at the crossings of supply, temperature, process and passives outside the five corners are in doc/crossings.rst.
 

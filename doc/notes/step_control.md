@@ -28,7 +28,7 @@ The first control had only the PFD window. On the pump charge bench (benches/pum
 | one window from the reference edge to 500 ps after ph0 | 0.25 ps |
 | reference window every 20 ps and PFD window every 10 ps | 0.29 ps |
 
-The last line is the chosen control. The same bench in CI gives 0.29 ps at ff_cold and about 0.5 ps at ff_hot (signoff sim, schematic), against the row's 1 ps. In the DLL the ph0 path holds the same reference buffer, so the reference window is needed there too.
+The last line became the control, with the 50 ps cap and the PFD window from -200 to 500 ps; the same bench in CI then gave 0.29 ps at ff_cold and about 0.5 ps at ff_hot (signoff sim, schematic), against the row's 1 ps. In the DLL the ph0 path holds the same reference buffer, so the reference window is needed there too.
 
 ## Measuring the pump's charge
 
@@ -87,4 +87,4 @@ Corners every 20 ps in the PFD window miss the row's 1 ps (B, C, D), and so do c
 
 In the CI of 823612c the PFD's flip-flop outputs upq and dnq switched, in the last eight periods of convert's first run, from 166 to 248 ps after the buffered ph0 edge at ff_cold, 169 to 259 at ff_hot, 213 to 319 at tt, 263 to 400 at ss_hot and 285 to 416 at ss_cold. Every one lies inside the new window, which each loop bench checks. At ss_cold, though, the pump's switches, which follow upq and dnq, may still be switching after 450 ps, where the step is held only by the 25 ps cap (their timing there was not read). Under the old control the same held after 500 ps on the 50 ps cap. The convergence table is taken at tt and ff_cold, where the pulses are shortest; the ss corners are not in it.
 
-The convergence table under this control is doc/convergence.rst (make convergence), and the CPU time of each bench in CI is in doc/cpu_time.rst.
+Under this control `make convergence` (doc/convergence.rst, commit 9a8f962, schematic) moves every DLL and whole-macro figure at tt and ff_cold by at most 0.11 ps when the fine step halves; the slot DNL at ff_cold moves by 0.06 ps (4.25 against 4.31 ps), against 2.09 ps under the 50 ps cap. The pump charge bench through `signoff sim` on 9a8f962 gives 0.31 ps at ff_cold and 0.61 ps at ff_hot. The CPU time of each bench in CI is in doc/cpu_time.rst.
