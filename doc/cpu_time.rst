@@ -7,7 +7,7 @@ benches of this tree, under the loops' step control of 9a8f962: 25 ps cap, PFD
 window from -100 to 450 ps), taken from each run folder's first and last files;
 the convert bench's split between its two runs is taken at the lock run's state
 file. ``make signoff`` ran seven simulations at a time on a machine of eight
-cores (AMD EPYC, 23 GB). For its first three minutes the last two runs of
+cores (AMD EPYC, 23 GB). For at most its first six minutes the last two runs of
 ``make convergence`` were still running beside it; nothing else ran.
 
 The whole ``.ci/run`` took 84.0 minutes, with 486.6 CPU minutes of user time

@@ -13,7 +13,7 @@ class Run:
     """Piecewise-linear waveforms of a locked line, written as ngspice wrdata files."""
 
     def __init__(self, periods=40, settled=7e-12, slot_offsets=None, overlap=125e-12, late_kick=None,
-                 locked_period=12, locked_drop=None):
+                 locked_period=12, locked_drop=None, kick=40e-12):
         self.periods = periods
         self.signals = {name: [(0.0, 0.0)] for name in lock.LOOP_NAMES + lock.PHASE_NAMES}
         self.signals["vdda"] = [(0.0, 0.0), (10e-9, SUPPLY)]
@@ -29,7 +29,7 @@ class Run:
             start = FIRST_EDGE + n * PERIOD
             error = settled if n >= 6 else -1e-9 * 0.5 ** n
             if late_kick is not None and n == periods - late_kick:
-                error += 40e-12
+                error += kick
             widths = PERIOD / 16 + offsets[:15]
             arrivals = start + np.concatenate([[0.0], np.cumsum(widths)])
             for i in range(16):
@@ -197,6 +197,14 @@ def test_mismatch_run_still_moving_fails(tmp_path, kick):
     Run(late_kick=kick).write(tmp_path)
     with pytest.raises(lock.WaveError, match="not settled"):
         figures(tmp_path, "--mismatch")
+
+
+@pytest.mark.parametrize("kick, move", [(2, 0.5), (10, -0.5)])
+def test_mismatch_settle_move_has_its_size_and_sign(tmp_path, kick, move):
+    # a 4 ps kick moves one window's mean by 0.5 ps, within the 1 ps allowed: late
+    # in the run it raises the last eight periods' mean, earlier the other's
+    found = figures(Run(late_kick=kick, kick=4e-12).write(tmp_path), "--mismatch")
+    assert found["settle_move_ps"] == pytest.approx(move, abs=0.05)
 
 
 def test_mismatch_run_settled_before_both_windows_passes(tmp_path):
