@@ -524,3 +524,10 @@ Review of the second revision
        later failure keeps them in its log; the planted faults stay on short
        benches (latch, logic, layout).
      - The planted faults in ``signoff/listra.toml``.
+   * - D6
+     - medium
+     - Documents said stagger met at tt and ready meant a timed start; on the
+       extracted line stagger and ss_cold's phase error fail, and locked rises
+       before the loop settles.
+     - README and pending corrected.
+     - pending (``stagger_step``, ``extracted_line``, ``start_after_ready``)

@@ -39,8 +39,8 @@ where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the n
 | code[13:0] | output | interval in 62.5 ps steps; in raw mode the bank 0 fine codes of start (3:0) and stop (7:4) |
 | done | output | code valid, until the next start |
 | overflow | output | no stop within 255 periods, the code does not fit, or lock was lost during the conversion |
-| ready | output | both catches armed and empty with the DLL locked, so the next start is timed |
-| locked | output | the DLL is locked at the fundamental (from the harmonic-lock detector, on vdda) |
+| ready | output | both catches armed and empty while locked is high. A start is timed to the specification only after the lock time, up to 400 ns from power-up or from the release of rst_n |
+| locked | output | the line is between about 0.84 and 1.07 periods (harmonic-lock detector, on vdda). It can rise while the phase error is still hundreds of picoseconds |
 
 ## Results
 
@@ -60,7 +60,7 @@ The whole macro converts the four test pairs at every corner, with every analog 
 
 Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.95 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row.
 
-The same runs time the stagger chains and the phases while a conversion is open. The first row is met at tt alone, the second nowhere:
+The same runs time the stagger chains and the phases while a conversion is open. On the schematic line the first row is met at tt alone and the second nowhere. On the extracted line the stagger steps fail at every corner, tt included, because the chains were sized at the schematic line's lock point.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The drawn delay line (signoff/listra_delay_line.toml, extracted layout, doc/note
 | Line delay at vctrl = vdda | 3.2 ns | 2.26 ns at tt, 3.01 ns at ss_cold, 1.88 ns at ff_hot |
 | Wiring capacitance | | 515.5 fF, 7.2 fF on each of ph1p to ph16p |
 
-The DLL's rows above still run on the schematic line. On the extracted line, before the pump rework and under the 50 ps cap, the DLL locked at tt with a phase error of +16.4 ps, and at ss_cold it had not settled by the end of the lock run (signoff/pending, extracted_line).
+The DLL's rows above still run on the schematic line. On the extracted line the loop settles at every corner, but its static phase error fails the 20 ps row at ss_cold (signoff/pending, extracted_line).
 
 The CI's CPU and wall time, bench by bench, is in doc/cpu_time.rst: 486.6 CPU minutes in 84.0 minutes on eight cores for the `.ci/run` of commit 31ac61d, over the plan's 200 and 60 (signoff/pending, cpu_budget).
 

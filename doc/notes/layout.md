@@ -87,6 +87,8 @@ The same bench on the extracted line at the corners where the schematic is weake
 
 At ss_cold the extracted line starts at 0.75 of a period, and vctrl is still at 1.02 V and falling at the end of the run. The phase error of the last period, taken from the run's waveforms with the bench's own edge code, is -26 ps and closes by about 15 ps a period, so the lock bench's post-processing fails with "the phase error has not settled". The line's slope there, and so the loop gain, was not measured. The bench ends at 321 ns so that the whole macro can take over, which is shorter than the 400 ns that the lock time may take.
 
+These lock runs predate the pump rework and ran under the 50 ps step cap; what the loop gives on the extracted line now is in signoff/pending (extracted_line).
+
 The extracted runs are `signoff sim signoff/listra.toml lock --corner CORNER` with the line's layout key set, so the line is the extracted netlist and every other block its schematic. Start-up takes longer because the first edge has to travel a slower line. The slot DNL and INL are the static phase error, which the last slot carries. The extracted line costs about 20% more CPU time.
 
 ## Problems met and fixed

@@ -9,14 +9,14 @@ The logic turns the two edge catches and their latch banks into a code. It runs 
 | clk_ref | input | 1 | reference copy, 4 ns period |
 | rst_n | input | 1 | asynchronous reset, active low |
 | raw | input | 1 | selects the raw fine-code mode |
-| locked | input | 1 | the DLL is locked at the fundamental, from the DLL on vdda, asynchronous |
+| locked | input | 1 | the line is between about 0.84 and 1.07 periods, from the harmonic-lock detector on vdda, asynchronous; it can rise while the phase error is still hundreds of picoseconds |
 | start_tap, stop_tap | input | 1 | bank 0 tap of the start and stop chains |
 | start_q, stop_q | input | 64 | latch outputs, bank k latch i on bit 16k + i |
 | arm | output | 1 | arms both edge catches, clears them when low |
 | code | output | 14 | interval in 62.5 ps steps |
 | done | output | 1 | code valid, until the next start is seen |
 | overflow | output | 1 | the interval did not fit in the code, or lock was lost during the conversion |
-| ready | output | 1 | both catches armed and empty, so the next start is timed |
+| ready | output | 1 | both catches armed and empty while locked is high; a start is timed to the specification only after the DLL's lock time |
 
 ## Conversion
 
