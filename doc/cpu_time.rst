@@ -2,20 +2,24 @@ CPU time of the benches
 =======================
 
 Every simulation runs on one thread. The times below are the wall times of the
-runs of the ``.ci/run`` of commit 31ac61d on a clean clone (the circuits and
-benches of this tree, under the loops' step control of 9a8f962: 25 ps cap, PFD
-window from -100 to 450 ps), taken from each run folder's first and last files;
-the convert bench's split between its two runs is taken at the lock run's state
-file. ``make signoff`` ran seven simulations at a time on a machine of eight
-cores (AMD EPYC, 23 GB). For at most its first six minutes the last two runs of
-``make convergence`` were still running beside it; nothing else ran.
+runs of the ``.ci/run`` of commit 6eb5c70 on a clean clone (empty HOME,
+``CI=true``), taken from each run folder's first and last files (by their own
+dates, not those of linked files); the convert bench's split between its two
+runs is taken at the lock run's state file. ``make signoff`` ran seven
+simulations at a time on a machine of eight cores (AMD EPYC, 23 GB, one 32 MiB
+L3 cache) with nothing beside it. Its circuits and benches are those of 31ac61d
+(the loops' step control of 9a8f962: 25 ps cap, PFD window from -100 to 450 ps).
 
-The whole ``.ci/run`` took 84.0 minutes, with 486.6 CPU minutes of user time
-and 2.2 of system time (``time`` of the run). Its verdicts were SIGNOFF OPEN for
-listra, every failing row on the pending list, and SIGNOFF PASS for
-listra_delay_line. The ``.ci/run`` of commit 823612c, under the control before
-(50 ps cap, PFD window from -200 to 500 ps), took 85.7 minutes and 581.2 CPU
-minutes on the same machine with nothing beside it.
+The whole ``.ci/run`` took 44.8 minutes, with 302.8 CPU minutes of user time
+and 1.9 of system time (``time -v`` of the run). Its verdicts were SIGNOFF OPEN
+for listra, every failing row on the pending list, and SIGNOFF PASS for
+listra_delay_line. The same benches in the ``.ci/run`` of 31ac61d took 84.0
+minutes and 486.6 CPU minutes (its bench times in the last column) on the
+machine of that run, which
+this document then described as eight cores sharing one 8 MiB L3 cache; for
+at most its first six minutes two other runs shared that machine. Every row
+of this run's ``values.csv`` equals the README's figure from 31ac61d, so the
+difference in time is the machine's.
 
 .. list-table::
    :header-rows: 1
@@ -25,78 +29,99 @@ minutes on the same machine with nothing beside it.
      - Minutes a run
      - Runs
      - Minutes in all
+     - 31ac61d, in all
    * - convert, first run
      - the DLL from power-up with the macro's loads, 449 ns, under the step control
-     - 18.6 (ss_hot) to 20.0 (ff_cold), 19.8 at tt
+     - 11.1 (ss_hot) to 11.4 (ff_cold), 11.4 at tt
      - 5
+     - 56.4
      - 97.4
    * - convert, second run
      - 240.5 ns of the whole macro from the first run's state, under the step
        control, then the logic's power
-     - 42.0 (ss_hot) to 45.2 (ff_cold), 43.2 at tt
+     - 29.2 (ss_hot) to 31.3 (ff_cold), 30.5 at tt
      - 5
+     - 151.6
      - 216.7
    * - line_mismatch
      - 120 ns of the DLL with the macro's loads, from near lock, under the step control
-     - 5.1 to 6.5
+     - 2.8 to 3.6
      - 16
+     - 50.2
      - 90.3
    * - pump_charge
      - the PFD and pump at nine phase offsets, under the step control and at a 2 ps cap
-     - 10.2 (ff_hot), 10.7 (ff_cold)
+     - 5.7 (ff_hot), 6.0 (ff_cold)
      - 2
+     - 11.7
      - 20.9
    * - pfd_release
      - 80 releases of the PFD's start state, from the corner's shortest line
-     - 3.1 to 3.8
+     - 1.8 to 2.1
      - 5
+     - 9.8
      - 16.7
    * - lock_detect
      - the line at four forced control voltages with the detector
-     - 1.5 to 3.3
+     - 0.9 to 1.8
      - 5
+     - 6.4
      - 10.6
    * - latch
      - two banks over 24 clocks, and the offset ramp
-     - 1.6 to 1.8
+     - 0.8 to 1.0
      - 5
+     - 4.5
      - 8.3
    * - flow
      - the stock OpenROAD flow on two threads
-     - 9.2
+     - 4.5
      - 1
+     - 4.5
      - 9.2
    * - cosim, edge, cp_buffer, cp_ratio, logic, the planted faults
      - short transients, one AC run, a DC sweep, Icarus testbenches
-     - under 1.0 (the faults 3.0 in all)
+     - under 0.3 (the faults 1.8 in all)
      - 19
+     - 3.9
      - 7.2
 
-Against the plan's budget
--------------------------
+Against the budget
+------------------
 
-The plan allows 15 CPU minutes a corner for convert, 5 of them for its lock run,
-2 for a mismatch sample and 200 for the whole CI, and the CI must finish within
-60 minutes on eight cores. On this run convert took 60.6 to 65.1 minutes a
-corner, its lock run 18.6 to 20.0, a mismatch sample 5.1 to 6.5, the CI 486.6
-CPU minutes and 84.0 minutes of wall time: every one of them is over
-(signoff/pending, cpu_budget). On a machine of two cores this CI would take
-several hours.
+The budget (the plan's third revision) holds the CI within 60 minutes on eight
+cores and 400 CPU minutes, each with every row of the specification in it, with
+aims of 30 minutes and 200 CPU minutes; convert's first run within 15 CPU
+minutes a corner and its whole-macro run within 35; the model bench, not built,
+within 10. The first plan gave a mismatch sample 2 CPU minutes, and the third
+revision gives it no line of its own.
 
-Against the CI of 823612c the CI took about 95 CPU minutes less: convert 60.6
-to 65.1 minutes a corner against 72.1 to 79.4 (its first run 18.6 to 20.0
-against 22.9 to 26.7, the whole macro 42.0 to 45.2 against 49.2 to 53.6), and a
-mismatch sample 5.1 to 6.5 against 6.1 to 8.0. The wall time hardly moved,
-because the five convert runs hold five of the seven slots for about an hour
-while the 16 mismatch samples, the pump charge bench and the rest, some 170
-minutes of runs, share the other two.
+On this run convert's first run took 11.1 to 11.4 minutes a corner and its
+whole-macro run 29.2 to 31.3, both within their lines, and the CI 302.8 CPU
+minutes in 44.8 minutes, within 400 and 60 but over the aims of 200 and 30. A
+mismatch sample took 2.8 to 3.6 minutes, over the first plan's 2. The CI does
+not yet hold every row: the model bench, make trim's records, the DLL's rows on
+the extracted line and the harmonic cases are still to come and each adds runs.
+On the machine of the CI of 31ac61d the same benches were over every line:
+first run 18.6 to 20.0, whole macro 42.0 to 45.2, 486.6 CPU minutes and 84.0
+minutes of wall time. On a machine of two cores this CI would take hours
+(signoff/pending, cpu_budget).
+
+Against the CI of 823612c, on the machine of 31ac61d, the step control of
+9a8f962 took about 95 CPU minutes off: convert 60.6 to 65.1 minutes a corner
+against 72.1 to 79.4, and a mismatch sample 5.1 to 6.5 against 6.1 to 8.0. The
+wall time hardly moved, because the five convert runs hold five of the seven
+slots while the 16 mismatch samples, the pump charge bench and the rest share
+the other two; on this run the convert runs again set the wall time (40.3 to
+42.7 minutes of the 44.8).
 
 Where a whole-macro run spends its time
 ---------------------------------------
 
 A 20 ns slice of the whole macro at tt (convert.sp from the CI of 823612c with
 its tran line shortened, under the control of that commit: 50 ps cap and the
-PFD window from -200 to 500 ps), run alone on this machine with the start-up
+PFD window from -200 to 500 ps), run alone on the machine of the CIs of
+823612c and 31ac61d with the start-up
 file that ``signoff`` writes (``ngbehavior=hsa``, ``ng_nomodcheck``), with
 ngspice's ``rusage all``:
 
@@ -126,7 +151,7 @@ subcircuit expansion alone, because each SKY130 transistor is a subcircuit
 holding 48 model bins. The logs of convert's own ngspice runs in CI name the
 same compatibility modes (hs a).
 
-The machine's eight cores share one 8 MiB L3 cache, and a run of the whole
+That machine's eight cores shared one 8 MiB L3 cache, and a run of the whole
 macro holds about 3.4 GB. The 20 ns slice ran at 175 s of transient alone,
 which scales to about 35 minutes for the 240.5 ns run, against 49 to 54 minutes
 in the CI: at seven at a time each run goes at roughly 60 to 70% of its speed

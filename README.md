@@ -39,14 +39,14 @@ where F_k is bank k's slot (unwrapped against bank 0) and C_stop - C_start the n
 | code[13:0] | output | interval in 62.5 ps steps; in raw mode the bank 0 fine codes of start (3:0) and stop (7:4) |
 | done | output | code valid, until the next start |
 | overflow | output | no stop within 255 periods, the code does not fit, or lock was lost during the conversion |
-| ready | output | both catches armed and empty while locked is high. A start is timed to the specification only after the lock time, up to 400 ns from power-up or from the release of rst_n |
-| locked | output | the line is between about 0.84 and 1.07 periods (harmonic-lock detector, on vdda). It can rise while the phase error is still hundreds of picoseconds |
+| ready | output | both catches armed and empty while locked is high. A start is timed to the specification only after the lock time, up to 400 ns (the lock time row's limit) from power-up or from the release of rst_n |
+| locked | output | the line is between about 0.84 and 1.07 periods (harmonic-lock detector, on vdda; the span is design review C2's, from review runs outside CI). It can rise while the phase error is still hundreds of picoseconds |
 
 ## Results
 
 All figures come from the `.ci/run` of commit 31ac61d on a clean clone (`signoff run` on each configuration in signoff/), whose circuits and benches are this tree's, except where a row names another run. The DLL, the front end and the whole macro are simulated from their schematics; the delay line is also drawn, and its own configuration runs on the extracted layout. No figure comes from the model, which is not built yet.
 
-Every run that closes the loop (convert's two runs, line_mismatch, make sequences) caps ngspice's step at 25 ps and holds it finer around each reference edge, where the reference buffer switches and the PFD and pump act (doc/notes/step_control.md). On the pump charge bench (PFD and pump, phase errors of -20 to +20 ps, schematic) that control's charge a period lies within 0.31 ps of phase at ff_cold and 0.61 ps at ff_hot of a 2 ps step's, against the row's 1 ps. make convergence (doc/convergence.rst, commit 9a8f962, schematic) runs convert at tt and ff_cold under the control and with its fine step halved: every DLL and whole-macro figure moves by at most 0.11 ps, against limits of 1 ps, 2 ps for DNL and INL, and a period for lock times.
+Every run that closes the loop (convert's two runs, line_mismatch, make sequences) caps ngspice's step at 25 ps and holds it finer around each reference edge, where the reference buffer switches and the PFD and pump act (doc/notes/step_control.md). On the pump charge bench (PFD and pump, phase errors of -20 to +20 ps, schematic) that control's charge a period lies within 0.31 ps of phase at ff_cold and 0.61 ps at ff_hot of a 2 ps step's, against the row's 1 ps. make convergence (doc/convergence.rst, commit 9a8f962, schematic) runs convert at tt and ff_cold under the control and with its fine step halved: every DLL and whole-macro figure moves by at most 0.11 ps, against limits of 1 ps, 2 ps for DNL and INL, and a period for lock times. At ss_cold, ss_hot and ff_hot the halved step has not been run, so their loop figures are not shown converged.
 
 The whole macro converts the four test pairs at every corner, with every analog block as transistors and the logic in Icarus through d_cosim (convert bench, schematic). Its first run locks the DLL from power-up with the macro's loads; the whole macro then starts from that state (doc/notes/convert.md):
 
@@ -60,7 +60,7 @@ The whole macro converts the four test pairs at every corner, with every analog 
 
 Codes are in 62.5 ps steps (65 is 4.0625 ns). The limits are 250 ps for the largest error, 150 ps after the corner's mean is removed, 20 ps for the phase error, and 4 mW at typical. Power is the vdda supply's, locked and converting at one million intervals a second, plus the logic's from its synthesised netlist on the kit's cell netlists (2.95 mW and 0.315 mW at tt). The phase error while converting is also the largest after all eight banks have fired, the fired_phase_error row.
 
-The same runs time the stagger chains and the phases while a conversion is open. On the schematic line the first row is met at tt alone and the second nowhere. On the extracted line the stagger steps fail at every corner, tt included, because the chains were sized at the schematic line's lock point.
+The same runs time the stagger chains and the phases while a conversion is open. On the schematic line the first row is met at tt alone and the second nowhere. On the extracted line the stagger steps fail at every corner, tt included, because the chains were sized at the schematic line's lock point. Design review C10 gives the step error at tt and ss_cold; the other corners come from runs outside CI, with vctrl held at each corner's lock point of the extracted line, whose figures the tree does not record.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -119,9 +119,9 @@ The drawn delay line (signoff/listra_delay_line.toml, extracted layout, doc/note
 | Line delay at vctrl = vdda | 3.2 ns | 2.26 ns at tt, 3.01 ns at ss_cold, 1.88 ns at ff_hot |
 | Wiring capacitance | | 515.5 fF, 7.2 fF on each of ph1p to ph16p |
 
-The DLL's rows above still run on the schematic line. On the extracted line the loop settles at every corner, but its static phase error fails the 20 ps row at ss_cold (signoff/pending, extracted_line).
+The DLL's rows above still run on the schematic line. On the extracted line the loop settles at every corner, but its static phase error fails the 20 ps row at ss_cold (signoff/pending, extracted_line). This comes from design review C9 and from lock runs outside CI under a 20 ps step cap, not the loops' step control, whose figures the tree does not record.
 
-The CI's CPU and wall time, bench by bench, is in doc/cpu_time.rst: 486.6 CPU minutes in 84.0 minutes on eight cores for the `.ci/run` of commit 31ac61d, over the plan's 200 and 60 (signoff/pending, cpu_budget).
+The CI's CPU and wall time, bench by bench, is in doc/cpu_time.rst: 302.8 CPU minutes in 44.8 minutes on eight cores for the `.ci/run` of commit 6eb5c70, on a machine with a 32 MiB L3 cache. That is within the budget's 400 CPU minutes and 60 minutes but over its aims of 200 and 30, and the CI does not yet hold every row of the specification. The same benches took 486.6 CPU minutes in 84.0 minutes in the CI of 31ac61d on a slower machine, over both (signoff/pending, cpu_budget).
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their best figure and reason in signoff/pending, which CI prints. Figures at the crossings of supply, temperature, process and passives outside the five corners are in doc/crossings.rst.
 

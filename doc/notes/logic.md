@@ -9,7 +9,7 @@ The logic turns the two edge catches and their latch banks into a code. It runs 
 | clk_ref | input | 1 | reference copy, 4 ns period |
 | rst_n | input | 1 | asynchronous reset, active low |
 | raw | input | 1 | selects the raw fine-code mode |
-| locked | input | 1 | the line is between about 0.84 and 1.07 periods, from the harmonic-lock detector on vdda, asynchronous; it can rise while the phase error is still hundreds of picoseconds |
+| locked | input | 1 | the line is between about 0.84 and 1.07 periods (design review C2, from review runs outside CI), from the harmonic-lock detector on vdda, asynchronous; it can rise while the phase error is still hundreds of picoseconds |
 | start_tap, stop_tap | input | 1 | bank 0 tap of the start and stop chains |
 | start_q, stop_q | input | 64 | latch outputs, bank k latch i on bit 16k + i |
 | arm | output | 1 | arms both edge catches, clears them when low |
